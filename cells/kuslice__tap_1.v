@@ -1,0 +1,17 @@
+// kuslice__tap_1 behavioural model
+
+`timescale 1ns/1ps
+`celldefine
+`default_nettype none
+
+module kuslice__tap_1 (
+`ifdef USE_POWER_PINS
+    inout  VPWR,
+    inout  VGND
+`endif
+);
+
+endmodule
+
+`default_nettype wire
+`endcelldefine

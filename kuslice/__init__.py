@@ -1,0 +1,1 @@
+# kuslice register file generator

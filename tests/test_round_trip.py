@@ -1,0 +1,97 @@
+# Round trip through Magic
+
+import shutil
+
+import klayout.db as kdb
+import pytest
+
+from kuslice.build import build_cells
+from kuslice.cells import GENERATORS
+from kuslice.roundtrip import compare_gds, extract_devices, round_trip, stream_mag
+
+CELLS = sorted(GENERATORS)
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    out = tmp_path_factory.mktemp("build")
+    print(f"drawing {len(CELLS)} cells into {out}")
+    build_cells(CELLS, out)
+    return out
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_round_trip_is_empty(built, cell, tmp_path):
+    print(f"round trip of {cell}")
+    differences = round_trip(cell, built / "mag", built / "gds" / f"{cell}.gds", tmp_path)
+    assert differences == []
+
+
+def test_mag_has_no_gds_pointer(built):
+    for cell in CELLS:
+        text = (built / "mag" / f"{cell}.mag").read_text()
+        assert "GDS_FILE" not in text and "GDS_START" not in text
+
+
+def test_transistors_are_standard_cell_types(built):
+    text = (built / "mag" / "kuslice__nand3_1.mag").read_text()
+    assert "<< scnmos >>" in text and "<< scpmos >>" in text
+    assert "<< nmos >>" not in text and "<< pmos >>" not in text
+
+
+# Planted differences
+
+
+def _copy_gds(built, cell, tmp_path):
+    path = tmp_path / f"{cell}.gds"
+    shutil.copy(built / "gds" / f"{cell}.gds", path)
+    layout = kdb.Layout()
+    layout.read(str(path))
+    return path, layout, layout.top_cell()
+
+
+def _magic_gds(built, cell, tmp_path):
+    theirs = tmp_path / "magic.gds"
+    stream_mag(built / "mag", cell, theirs, tmp_path / "stream")
+    return theirs
+
+
+def test_extra_shape_is_caught(built, tmp_path):
+    cell = "kuslice__nand3_1"
+    theirs = _magic_gds(built, cell, tmp_path)
+    path, layout, top = _copy_gds(built, cell, tmp_path)
+    top.shapes(layout.layer(69, 20)).insert(kdb.Box(100, 100, 160, 160))
+    layout.write(str(path))
+    differences = compare_gds(path, theirs)
+    print(differences)
+    assert any(line.startswith("layer 69/20: XOR") for line in differences)
+
+
+def test_moved_label_is_caught(built, tmp_path):
+    cell = "kuslice__nand3_1"
+    theirs = _magic_gds(built, cell, tmp_path)
+    path, layout, top = _copy_gds(built, cell, tmp_path)
+    moved = False
+    for shape in top.shapes(layout.layer(67, 5)).each():
+        if shape.is_text() and shape.text.string == "A":
+            shape.text = kdb.Text("A", kdb.Trans(shape.text.x + 1, shape.text.y))
+            moved = True
+    assert moved
+    layout.write(str(path))
+    differences = compare_gds(path, theirs)
+    print(differences)
+    assert any(line.startswith("layer 67/5: labels") for line in differences)
+    assert not any("XOR" in line for line in differences)
+
+
+def test_changed_device_type_is_caught(built, tmp_path):
+    cell = "kuslice__nand3_1"
+    mag = tmp_path / "mag"
+    mag.mkdir()
+    text = (built / "mag" / f"{cell}.mag").read_text()
+    (mag / f"{cell}.mag").write_text(text.replace("<< scnmos >>", "<< nmoslvt >>"))
+    from_mag = extract_devices(mag, cell, tmp_path / "from_mag")
+    from_gds = extract_devices(built / "gds" / f"{cell}.gds", cell, tmp_path / "from_gds")
+    print(from_mag)
+    assert any("nfet_01v8_lvt" in device[0] for device in from_mag)
+    assert from_mag != from_gds

@@ -1,0 +1,81 @@
+# Cell view parsing
+
+import re
+import shutil
+import subprocess
+import tomllib
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CELLS = tomllib.loads((ROOT / "signoff/kuslice.limits.toml").read_text())["library"]["cells"]
+DEVICES = {
+    "sky130_fd_pr__nfet_01v8",
+    "sky130_fd_pr__special_nfet_01v8",
+    "sky130_fd_pr__pfet_01v8",
+}
+
+
+def read_cdl(path):
+    # Join continuation lines and drop comments, keeping PININFO
+    lines = []
+    for number, raw in enumerate(path.read_text().splitlines(), 1):
+        text = raw.strip()
+        if text.startswith("+") and lines:
+            lines[-1] = (lines[-1][0], lines[-1][1] + " " + text[1:])
+        elif text and (not text.startswith("*") or text.upper().startswith("*.PININFO")):
+            lines.append((number, text))
+    return lines
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_cdl(cell):
+    path = ROOT / "cells" / f"{cell}.cdl"
+    print(f"reading {path.name}", flush=True)
+    lines = read_cdl(path)
+
+    # Check the subcircuit and its ports
+    subckts = [text.split() for _, text in lines if text.upper().startswith(".SUBCKT")]
+    assert len(subckts) == 1, f"{path.name}: expected one .SUBCKT, found {len(subckts)}"
+    name, *ports = subckts[0][1:]
+    assert name == cell, f"{path.name}: subckt {name}"
+    assert sum(text.upper() == ".ENDS" for _, text in lines) == 1, f"{path.name}: no single .ENDS"
+
+    # Check the pin directions
+    pininfo = [text.split()[1:] for _, text in lines if text.upper().startswith("*.PININFO")]
+    assert len(pininfo) == 1, f"{path.name}: expected one *.PININFO line"
+    directions = dict(item.split(":") for item in pininfo[0])
+    assert sorted(directions) == sorted(ports), f"{path.name}: PININFO {sorted(directions)} ports {sorted(ports)}"
+    assert set(directions.values()) <= {"I", "O", "B"}, f"{path.name}: directions {directions}"
+
+    # Check every device line
+    devices = 0
+    for number, text in lines:
+        if text.startswith((".", "*")):
+            continue
+        fields = text.split()
+        assert fields[0].upper().startswith("X") and len(fields) >= 6, f"{path.name}:{number}: {text}"
+        assert fields[5] in DEVICES, f"{path.name}:{number}: device {fields[5]}"
+        parameters = dict(field.split("=", 1) for field in fields[6:])
+        for key in ("w", "l"):
+            assert float(parameters.get(key, 0)) > 0, f"{path.name}:{number}: no {key}"
+        devices += 1
+    print(f"{cell}: {len(ports)} ports, {devices} devices", flush=True)
+
+
+@pytest.mark.parametrize("cell", CELLS)
+@pytest.mark.parametrize("defines", [[], ["-DUSE_POWER_PINS"]], ids=["logic", "power"])
+def test_verilog(cell, defines):
+    iverilog = shutil.which("iverilog")
+    assert iverilog, "iverilog is not installed"
+    path = ROOT / "cells" / f"{cell}.v"
+    print(f"compiling {path.name} {' '.join(defines)}", flush=True)
+
+    # Compile with the cell as the only top
+    result = subprocess.run(
+        [iverilog, "-g2012", "-Ttyp", *defines, "-s", cell, "-o", "/dev/null", str(path)],
+        capture_output=True, text=True, timeout=60,
+    )
+    assert result.returncode == 0, f"{path.name}: {result.stderr}"
+    assert re.search(rf"^module\s+{cell}\b", path.read_text(), re.M), f"{path.name}: no module {cell}"
