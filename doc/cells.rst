@@ -80,13 +80,13 @@ library. The table gives the short names.
    * - fill_1
      -
      -
-     - rails and nwell only
+     - rails, nwell and implants only
      - none
      - 1
    * - fill_2
      -
      -
-     - rails and nwell only
+     - rails, nwell and implants only
      - none
      - 2
 
@@ -110,14 +110,13 @@ In the CDL the ports follow the kit's order: signal inputs, then VGND, VNB, VPB 
 VPWR, then outputs. The ``*.PININFO`` line gives the direction of every port (I for
 an input, O for an output including the three-state Z, B for a supply). Transistors
 are subcircuit calls with the kit's full device names and L = 0.15 um. A device with
-several fingers is written as one line for each finger. The sizes of latbit_1 and
-nand3_1 are provisional and can change when the cells are drawn.
+several fingers is written as one line for each finger.
 
 Note that an nfet narrower than 0.42 um must be named
 ``sky130_fd_pr__special_nfet_01v8``. It is the same transistor as
 ``sky130_fd_pr__nfet_01v8`` under the standard-cell marker (areaid.sc), and Magic
-extracts it under that name. ngspice has no ``nfet_01v8`` model below 0.42 um. The
-present schematics use 0.42 um nfets throughout.
+extracts it under that name. ngspice has no ``nfet_01v8`` model below 0.42 um.
+latbit_1 uses 0.36 um nfets throughout, and every other cell uses 0.42 um.
 
 In the Verilog the ports follow the kit's order: outputs, inputs, then VPWR, VGND,
 VPB and VNB. The supply ports are present only when ``USE_POWER_PINS`` is defined.
@@ -128,7 +127,8 @@ from the typical Liberty.
 Drawn widths
 ------------
 
-The drawn widths are filled in as the cells are drawn.
+The table gives the width of each cell as drawn by its generator, against the
+planned width.
 
 .. list-table::
    :header-rows: 1
@@ -136,36 +136,41 @@ The drawn widths are filled in as the cells are drawn.
    * - cell
      - goal (sites)
      - drawn (sites)
+     - devices (n / p, um)
    * - latbit_1
      - 8
-     - not drawn yet
-   * - wgate_1
-     - 11
-     - not drawn yet
-   * - ebufn_2
-     - 7
-     - not drawn yet
-   * - a22oi_1
-     - 5
-     - not drawn yet
+     - 9
+     - 0.36 / 0.42
    * - nand3_1
      - 4
-     - not drawn yet
-   * - inv_1
-     - 3
-     - not drawn yet
-   * - buf_4
-     - 6
-     - not drawn yet
-   * - conb_1
-     - 3
-     - not drawn yet
+     - 4
+     - 0.42 / 0.64
    * - tap_1
      - 1
-     - not drawn yet
+     - 1
+     -
    * - fill_1
      - 1
-     - not drawn yet
+     - 1
+     -
    * - fill_2
      - 2
+     - 2
+     -
+   * - wgate_1, ebufn_2, a22oi_1, inv_1, buf_4, conb_1
+     - 11, 7, 5, 3, 6, 3
      - not drawn yet
+     -
+
+latbit_1 misses its goal by one site. Its two stages both need GATE on one row
+and gate_b on the other, and those four gate halves stand on either side of the
+store_b contact column. GATE crosses under the store_b strip in poly, and gate_b
+crosses over it in met1, because li1 and poly alone cannot carry both crossings in
+the 2.38 um row. The poly crossing leaves no room to contact the other two gate
+halves in place, so their contacts stand beside them, and those offsets cost the
+extra site.
+
+The gate_b jumper is the only met1 inside a cell between the rails. It runs at
+y = 1.29 to 1.52 um from x = 0.185 um to the middle of latbit_1, and at y = 0.755 to
+0.985 um from the middle to x = 2.845 um (LEF OBS). Tracks at y = 0.51 um and
+1.87 um stay free over the whole cell.

@@ -1,0 +1,144 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had no part in it.
+Each row below is a failing case that they showed, with the fix that the plan now
+carries and the test or run that covers it. Rows 12 to 16 came later: row 12 was
+found while latbit_1 was drawn, and rows 13 to 16 come from a second reading of the
+plan against the specification. A row whose part is not built yet says so, and its
+part is held open by the row of ``signoff/pending`` that is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 1
+     - One transient of the whole macro (about 4,300 transistors) takes about 580 s
+       at ss 125 C on one thread, so characterising it, or re-simulating it bit by
+       bit in sign-off, does not fit the CI time.
+     - high
+     - The macro is signed off as an analog block. Its Liberty is measured on path
+       netlists cut from the extracted macro, and one long whole-macro run per
+       corner checks the read data and the access times.
+     - Not covered yet (macro not built, ``rf16x8:*``).
+   * - 2
+     - A read word line drives 16 TE_B pins and about 24 um of wire (80 fF). A
+       nand3_1 takes over 1 ns into that at ss_125C_1v80.
+     - medium
+     - A buf_4 drives each read word line, and the read budget counts 16 loads.
+     - Not covered yet (macro not built, ``rf16x8:*``).
+   * - 3
+     - Poly over ndiff in a ``.mag`` becomes Magic's nfet, which must be 0.42 um
+       wide and extracts as nfet_01v8, while our GDS read back gives scnfet. The
+       XOR stays empty, yet the ``.mag`` fails Magic's DRC at 0.36 um.
+     - medium
+     - The ``.mag`` writer paints transistors under areaid.sc as scnmos and scpmos.
+       The round trip also compares the devices that Magic extracts from the
+       ``.mag`` and from our GDS.
+     - ``tests/test_round_trip.py``: an empty XOR, equal labels and equal devices
+       for every drawn cell, and a planted nmoslvt device that the device
+       comparison catches.
+   * - 4
+     - ngspice has no nfet_01v8 model at 0.36 um, and Magic extracts an nfet under
+       0.42 um inside areaid.sc as special_nfet_01v8.
+     - medium
+     - Schematics name every nfet under 0.42 um special_nfet_01v8.
+     - LVS of latbit_1 in ``signoff run signoff/kuslice.toml`` (12 devices, all
+       nfets 0.36 um).
+   * - 5
+     - ebufn_2 with 8 transistors gives Z = !A and needs TE as well as TE_B.
+     - medium
+     - 12 transistors: an inverter on A, an inverter on TE_B and the doubled
+       three-state inverter.
+     - The schematic ``cells/kuslice__ebufn_2.cdl`` has 12 devices. Its layout
+       and LVS are not covered yet (``kuslice:lvs:kuslice__ebufn_2``).
+   * - 6
+     - The macro has no timing view at the parent's corners (ss_100C_1v60,
+       ff_n40C_1v95), and the write race is never simulated at the fast corner.
+     - high
+     - The macro is characterised at those corners too, and the write-race bench
+       runs at ff_n40C_1v95 with mismatch.
+     - Not covered yet (``rf16x8:*``).
+   * - 7
+     - The macro OBS covers its own met3 pins, so the router finds no access point.
+     - high
+     - OBS leaves a cut around each pin out to the macro edge.
+     - Not covered yet (``rf16x8:*``, ``rf16x8_top:*``).
+   * - 8
+     - The first routed block has no buffer or tie cell, so the stock flow stops.
+     - medium
+     - The block is routed by our own OpenROAD script until buf_4 and conb_1
+       exist.
+     - Not covered yet (``kuslice:routed``).
+   * - 9
+     - With taps only at the row's left end, slices 1 and 2 lie more than 15 um
+       from a tap.
+     - medium
+     - Tap columns stand between the decoder column and slice 1, and after every
+       fourth slice.
+     - Not covered yet (``rf16x8:*``).
+   * - 10
+     - The comparison with sky130hd needs its own Liberty of the kit cells and a
+       whole flow, which do not fit in CI.
+     - high
+     - ``make compare`` builds and judges them. CI runs only the comparison's own
+       tests on fixtures.
+     - Not covered yet (``study:comparison:sky130hd``, ``hd_cells:*``).
+   * - 11
+     - inv_1 does not fit in 2 sites (0.94 um of diffusion with its spacing).
+     - low
+     - inv_1 is planned at 3 sites.
+     - The port table in ``doc/cells.rst``. Its layout is not drawn yet
+       (``kuslice:drc:kuslice__inv_1``).
+   * - 12
+     - In latbit_1 both clocked stages need GATE on one row and gate_b on the
+       other, on either side of the store_b contact column. Li1 and poly cannot
+       carry both crossings in the 2.38 um row, so the plan's five free met1 tracks
+       over every cell do not hold for latbit_1.
+     - medium
+     - GATE crosses under the store_b strip in poly and gate_b crosses over it in
+       a met1 jumper. The jumper leaves the tracks at y = 0.51 um and 1.87 um free
+       over the whole cell, which the macro floorplan must use for its word lines.
+       The offset gate contacts cost one site (9 sites against a goal of 8).
+     - LVS and DRC of latbit_1 in ``signoff run signoff/kuslice.toml``. The
+       word-line tracks are not covered yet (``rf16x8:*``).
+   * - 13
+     - wgate_1 setup found by "the output is right and its delay grows by at most
+       10%" accepts a runt GCLK pulse in a disabled cycle, because a disabled
+       cycle has no wanted GCLK edge. In the macro such a pulse overwrites the
+       old word.
+     - high
+     - In every disabled cycle GCLK must stay below 10% of the supply throughout
+       CLK high, in the setup and hold search of wgate_1 and for every unselected
+       GCLK in the macro's WE and WA setup and hold.
+     - Not covered yet (``kuslice:arcs:*``, ``rf16x8:*``). The schematic
+       simulation ``benches/review/wgate_runt.sp`` shows the size of the window.
+   * - 14
+     - The latbit_1 feedback inverter reads Q, the loaded output pin. With a heavy
+       Q load, store_b flips and GATE falls, the feedback turns on while Q is still
+       old and writes store_b back, so the required setup grows with the Q load.
+     - high
+     - latbit_1 setup and the minimum GATE pulse width are measured and published
+       with Q at its Liberty max_capacitance.
+     - Not covered yet (``kuslice:arcs:*``). The extracted-netlist simulation
+       ``benches/review/latbit_q_load.sp`` shows the dependence.
+   * - 15
+     - The write path has about 30 ps of race margin at ff_n40C_1v95 against its
+       own 50 ps limit, and no stage of the planned data path adds delay.
+     - high
+     - The data path gets two inv_1 in series between each data-in latch and its
+       buf_4, sized for 50 ps with mismatch at ff_n40C_1v95.
+     - Not covered yet (``rf16x8:*``).
+   * - 16
+     - Five whole-macro runs of about 580 s each do not fit the 60-minute CI on two
+       cores.
+     - medium
+     - CI runs the five-corner benches on a reduced extracted netlist that keeps
+       the exercised words and every line load. The whole macro at five corners
+       runs in a separate target that a release requires.
+     - Not covered yet (``rf16x8:*``, ``ci:time:two_cores``).
