@@ -2,19 +2,28 @@
 
 PYTHON ?= python3
 BUILD := build
+INSTALLED := $(BUILD)/.installed
 
-.PHONY: all cells views rules test pytest signoff clean
+.PHONY: all install cells views rules test pytest signoff clean
 
 all: cells
 
-cells:
+# Install the package and its test tools once
+install: $(INSTALLED)
+
+$(INSTALLED): pyproject.toml
+	$(PYTHON) -m pip install --no-cache-dir --disable-pip-version-check -q -e ".[test]"
+	mkdir -p $(BUILD)
+	touch $@
+
+cells: $(INSTALLED)
 	$(PYTHON) -m kuslice.build --out $(BUILD)
 
 # Copy the rebuilt views over the committed ones
 views: cells
 	cp $(BUILD)/lef/kuslice.lef views/kuslice.lef
 
-rules:
+rules: $(INSTALLED)
 	$(PYTHON) -m kuslice.rules --out data/rules.toml
 
 pytest: cells

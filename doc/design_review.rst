@@ -116,8 +116,11 @@ part is held open by the row of ``signoff/pending`` that is named.
      - In every disabled cycle GCLK must stay below 10% of the supply throughout
        CLK high, in the setup and hold search of wgate_1 and for every unselected
        GCLK in the macro's WE and WA setup and hold.
-     - Not covered yet (``kuslice:arcs:*``, ``rf16x8:*``). The schematic
-       simulation ``benches/review/wgate_runt.sp`` shows the size of the window.
+     - Not covered yet (``kuslice:arcs:*``, ``rf16x8:*``). The schematic run
+       ``benches/review/wgate_1_runt.sp`` (tt, 25 C, 5 fF on GCLK) found no window:
+       GCLK ends low and peaks below 0.18 V from the same GATE-to-CLK offset
+       (121.8 ps), and the highest peak of a run that ended low was 3.2 mV. The
+       rule is kept because other corners and the layout are not simulated yet.
    * - 14
      - The latbit_1 feedback inverter reads Q, the loaded output pin. With a heavy
        Q load, store_b flips and GATE falls, the feedback turns on while Q is still
@@ -125,8 +128,12 @@ part is held open by the row of ``signoff/pending`` that is named.
      - high
      - latbit_1 setup and the minimum GATE pulse width are measured and published
        with Q at its Liberty max_capacitance.
-     - Not covered yet (``kuslice:arcs:*``). The extracted-netlist simulation
-       ``benches/review/latbit_q_load.sp`` shows the dependence.
+     - Not covered yet (``kuslice:arcs:*``). The run
+       ``benches/review/latbit_1_setup_load.sp`` on the extracted latbit_1 (tt,
+       25 C) shows the case: the least D-to-GATE offset that still captures a
+       rising D is 74 ps at 1 fF of Q load, 138 ps at 10 fF, 341 ps at 30 fF and
+       661 ps at 60 fF. At 60 fF store_b is fully written when GATE falls, Q has
+       reached only 0.67 V, and the feedback writes store_b back.
    * - 15
      - The write path has about 30 ps of race margin at ff_n40C_1v95 against its
        own 50 ps limit, and no stage of the planned data path adds delay.
@@ -141,4 +148,5 @@ part is held open by the row of ``signoff/pending`` that is named.
      - CI runs the five-corner benches on a reduced extracted netlist that keeps
        the exercised words and every line load. The whole macro at five corners
        runs in a separate target that a release requires.
-     - Not covered yet (``rf16x8:*``, ``ci:time:two_cores``).
+     - Not covered yet (``rf16x8:*``). CI takes 49 s on two cores today
+       (``doc/reports/ci_time.rst``).

@@ -17,9 +17,7 @@ TRACK_Y0 = um(0.17)
 TRACK_Y = um(0.34)
 RAIL_HALF = um(0.24)
 
-# Diffusion rows
-NDIFF_BOTTOM = um(0.235)
-PDIFF_TOP = HEIGHT - um(0.235)
+# Well edge, chosen so that a 0.79 um pfet fits above it
 NWELL_BOTTOM = um(1.175)
 NWELL_OVER = um(0.19)
 
@@ -76,6 +74,10 @@ IMPLANT_OVER_DIFF = rule("nsd.5a", "(*pdiff)/a")
 DIFF_EDGE = (DIFF_SPACE + 1) // 2
 POLY_EDGE = (POLY_SPACE + 1) // 2
 LI_EDGE = (LI_SPACE + 1) // 2
+
+# Diffusion rows, as near the rails as the gate end caps allow across rows
+NDIFF_BOTTOM = POLY_EDGE + POLY_ENDCAP
+PDIFF_TOP = HEIGHT - NDIFF_BOTTOM
 
 
 def track_x(index):

@@ -20,8 +20,9 @@ make          # draw the library into build/ (GDS, .mag and LEF)
 make test     # draw, run pytest, then run signoff on every configuration
 ```
 
-`make test` installs nothing. CI runs `.ci/run`, which installs the Debian and
-Python packages first (`pip install -e ".[test]"`) and then calls `make test`.
+The first `make` installs the package and pytest (`pip install -e ".[test]"`). CI
+runs `.ci/run`, which also installs the Debian packages it uses, checks that the
+tools below are on the machine and then calls `make test`.
 
 | tool | used for |
 |---|---|

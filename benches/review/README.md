@@ -1,0 +1,10 @@
+# Review benches
+
+These decks each reproduce one case of the design review (`doc/design_review.rst`)
+on one cell at tt, 25 C and 1.8 V. They gate nothing. `benches/review/run.sh`
+runs both, or the ones you name, in `build/review/`, and prints their figures.
+
+| deck | cell | figures |
+|---|---|---|
+| `wgate_1_runt.sp` | wgate_1 schematic | GATE-to-CLK offset at which GCLK ends low, and at which its peak stays below 0.18 V |
+| `latbit_1_setup_load.sp` | latbit_1 from `signoff extract` | least D-to-GATE offset that captures a rising D, at Q loads of 1, 10, 30 and 60 fF |
