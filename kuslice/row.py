@@ -88,6 +88,39 @@ def track_y(index):
     return TRACK_Y0 + index * TRACK_Y
 
 
+def on_track(region):
+    """Track crossings where an mcon fits inside an li1 region."""
+    half = MCON // 2
+    box = region.bbox()
+    found = []
+    for column in range(max(0, (box.left - TRACK_X0) // SITE - 1), (box.right - TRACK_X0) // SITE + 2):
+        for line in range(max(0, (box.bottom - TRACK_Y0) // TRACK_Y - 1), (box.top - TRACK_Y0) // TRACK_Y + 2):
+            x, y = track_x(column), track_y(line)
+            probe = kdb.Region(kdb.Box(x - half, y - half, x + half, y + half))
+            if (probe - region).is_empty():
+                found.append((x, y))
+    return found
+
+
+def nearest_track(x, y):
+    column = max(0, round((x - TRACK_X0) / SITE))
+    line = max(0, round((y - TRACK_Y0) / TRACK_Y))
+    return track_x(column), track_y(line)
+
+
+def pin_patch(cell, column, line, reach):
+    """An mcon-sized li1 square on a track crossing, joined sideways to the li1 box reach."""
+    x, y = track_x(column), track_y(line)
+    half = MCON // 2
+    patch = cell.rect("li1", x - half, y - half, x + half, y + half)
+    top = min(patch.y2, reach[3])
+    bottom = min(max(patch.y1, reach[1]), top - LI_WIDTH)
+    if top <= max(patch.y1, reach[1]) or bottom < max(min(patch.y1, reach[1]), reach[1] - LI_WIDTH):
+        raise ValueError(f"{cell.name}: track crossing ({x}, {y}) is out of reach of its pin")
+    cell.rect("li1", min(patch.x1, reach[0]), bottom, max(patch.x2, reach[2]), top)
+    return patch
+
+
 def new_cell(name, sites, well=True):
     """A row cell with rails, wells, implants, marker and supply labels."""
     cell = Cell(f"{LIBRARY}__{name}", sites * SITE, HEIGHT)

@@ -95,12 +95,15 @@ def build():
     if neck_low[1] < low - POLY_OVER_CUT_END:
         raise ValueError("latbit_1: the low neck misses its pad")
 
-    # Centre the diffusion in the cell
+    # Place the diffusion so that the Q strip lies on a routing track
     x = columns()
     span = x["right"] + 2 * DIFF_EDGE
     if span > cell.width:
         raise ValueError(f"latbit_1 needs {span} units, more than {SITES} sites")
-    offset = DIFF_EDGE + (cell.width - span) // 2
+    q_track, _ = row.nearest_track(x["c4_step"] + LI_WIDTH // 2 + DIFF_EDGE, 0)
+    offset = q_track - LI_WIDTH // 2 - x["c4_step"]
+    if not DIFF_EDGE <= offset <= cell.width - span + DIFF_EDGE:
+        raise ValueError("latbit_1: the Q strip cannot reach a routing track")
     x = {key: value + offset for key, value in x.items()}
 
     # Draw diffusion and contacts
@@ -189,6 +192,11 @@ def build():
     cell.rect("met1", taps[0][0] - HALF - met1_end, taps[0][1] - half_bar, step_x + half_bar, taps[0][1] + half_bar)
     cell.rect("met1", step_x - half_bar, taps[2][1] - half_bar, step_x + half_bar, taps[0][1] + half_bar)
     cell.rect("met1", step_x - half_bar, taps[2][1] - half_bar, taps[2][0] + HALF + met1_end, taps[2][1] + half_bar)
+
+    # Give D and GATE a landing on the routing tracks
+    d_pc = x["d_pad"] + POLY_OVER_CUT
+    row.pin_patch(cell, 1, 4, (d_pc, high - LI_OVER_CUT_END, d_pc + CUT, high + CUT + LI_OVER_CUT_END))
+    row.pin_patch(cell, 1, 2, (x["gate_pc"], low, x["cross_pc"] + CUT, low + CUT))
 
     # Label pins
     cell.label("li1", "D", x["d_pad"] + POLY_OVER_CUT, high, x["d_pad"] + POLY_OVER_CUT + CUT, high + CUT,

@@ -52,7 +52,7 @@ def build():
     if y_right + LI_SPACE > x_b - half:
         raise ValueError("nand3_1: no room for Y between the A and B contacts")
     row.li_column(cell, stack, 0, *n_li)
-    cell.rect("li1", stack.cuts[0], n_li[0], y_right, n_li[1])
+    cell.rect("li1", min(stack.cuts[0], row.track_x(0) - MCON_HALF), n_li[0], y_right, n_li[1])
     y_strip = cell.rect("li1", y_left, n_li[0], y_right, p_li_low[0] + LI_WIDTH)
     cell.rect("li1", y_left, p_li_low[0], stack.cuts[3] + CUT, p_li_low[0] + LI_WIDTH)
     for column in (1, 3):
