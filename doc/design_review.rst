@@ -1,8 +1,8 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it.
-Each row below is a failing case that they showed, with the fix that the plan now
+Before any design work, reviewers who had no part in the plan worked concrete cases
+through it. Each row below is a failing case that they showed, with the fix that the plan now
 carries and the test or run that covers it. Rows 12 to 16 came later: row 12 was
 found while latbit_1 was drawn, and rows 13 to 16 come from a second reading of the
 plan against the specification. A row whose part is not built yet says so, and its

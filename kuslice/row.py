@@ -163,13 +163,17 @@ def contact(cell, layer, x, y):
     return cell.rect(layer, x - half, y - half, x + half, y + half)
 
 
-def poly_contact(cell, x, y, pad_left=None, pad_right=None):
-    """A poly contact centred on (x, y), with its poly pad and li pad."""
+def poly_contact(cell, x, y, pad_left=None, pad_right=None, wide=False):
+    """A poly contact centred on (x, y), with its poly pad and li pad.
+
+    The pad takes the wider enclosure across the row when wide is set, else along it."""
     half = CUT // 2
+    across = POLY_OVER_CUT_END if wide else POLY_OVER_CUT
+    along = POLY_OVER_CUT if wide else POLY_OVER_CUT_END
     contact(cell, "polyc", x, y)
-    left = x - half - POLY_OVER_CUT if pad_left is None else pad_left
-    right = x + half + POLY_OVER_CUT if pad_right is None else pad_right
-    cell.rect("poly", left, y - half - POLY_OVER_CUT_END, right, y + half + POLY_OVER_CUT_END)
+    left = x - half - across if pad_left is None else pad_left
+    right = x + half + across if pad_right is None else pad_right
+    cell.rect("poly", left, y - half - along, right, y + half + along)
     cell.rect("li1", x - half, y - half - LI_OVER_CUT_END, x + half, y + half + LI_OVER_CUT_END)
     cell.poly_contacts.append((x - half, y - half, x + half, y + half))
 

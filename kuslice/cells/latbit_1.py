@@ -3,7 +3,7 @@
 from .. import row
 from ..geometry import um
 from ..row import (CUT, CUT_TO_GATE, DIFF_EDGE, DIFF_OVER_CUT, HEIGHT, LI_EDGE, LI_OVER_CUT_END,
-                   LI_SPACE, LI_WIDTH, MCON, MET1_OVER_MCON, NDIFF_BOTTOM, PC_TO_NDIFF, PC_TO_PDIFF,
+                   LI_SPACE, LI_WIDTH, MET1_OVER_MCON, NDIFF_BOTTOM, PC_TO_NDIFF, PC_TO_PDIFF,
                    PDIFF_TOP, POLY_ENDCAP, POLY_OVER_CUT, POLY_OVER_CUT_END, POLY_SPACE, POLY_WIDTH)
 from ..rules import default_rules
 
@@ -54,14 +54,12 @@ def columns():
 
     # store_b pad left of the Q strip, which steps right to make room
     step = CUT + DIFF_OVER_CUT + DIFF_EDGE - LI_EDGE - LI_WIDTH
-    x["g6"] = max(x["c3"] + CUT + CUT_TO_GATE, x["q_pad"] + PAD + POLY_SPACE)
-    while True:
-        x["c4"] = x["g6"] + POLY_WIDTH + CUT_TO_GATE
-        x["store_pc"] = x["c4"] + step - LI_SPACE - CUT
-        if x["store_pc"] - POLY_OVER_CUT >= x["g5"] + POLY_WIDTH + POLY_SPACE:
-            break
-        x["g6"] += 1
+    pad_clear = x["g5"] + POLY_WIDTH + POLY_SPACE + POLY_OVER_CUT + CUT + LI_SPACE - step
+    x["g6"] = max(x["c3"] + CUT + CUT_TO_GATE, x["q_pad"] + PAD + POLY_SPACE,
+                  pad_clear - CUT_TO_GATE - POLY_WIDTH)
+    x["c4"] = x["g6"] + POLY_WIDTH + CUT_TO_GATE
     x["c4_step"] = x["c4"] + step
+    x["store_pc"] = x["c4_step"] - LI_SPACE - CUT
     x["right"] = x["c4"] + CUT + DIFF_OVER_CUT
     return x
 
@@ -136,16 +134,8 @@ def build():
     cell.rect("poly", g4, neck_low[0], x["fb_pad"] + PAD, neck_low[1])
 
     # Place poly contacts with their pads
-    def poly_contact(pc_x, level, pad_left=None, pad_right=None, wide=False):
-        extend_x = POLY_OVER_CUT_END if wide else POLY_OVER_CUT
-        extend_y = POLY_OVER_CUT if wide else POLY_OVER_CUT_END
-        x1 = pc_x - extend_x if pad_left is None else pad_left
-        x2 = pc_x + CUT + extend_x if pad_right is None else pad_right
-        cell.rect("poly", x1, level - extend_y, x2, level + CUT + extend_y)
-        row.contact(cell, "polyc", pc_x + HALF, level + HALF)
-        cell.rect("li1", pc_x, level - LI_OVER_CUT_END, pc_x + CUT, level + CUT + LI_OVER_CUT_END)
-        cell.poly_contacts.append((pc_x, level, pc_x + CUT, level + CUT))
-        return pc_x
+    def poly_contact(left, level, **pad):
+        row.poly_contact(cell, left + HALF, level + HALF, **pad)
 
     poly_contact(x["gate_pc"], gate_level, pad_right=max(x["gate_pc"] + CUT + POLY_OVER_CUT, x["gate"] + POLY_WIDTH))
     poly_contact(x["d_pad"] + POLY_OVER_CUT, high)

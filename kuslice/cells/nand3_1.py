@@ -8,6 +8,7 @@ from ..row import (CUT, HEIGHT, LI_EDGE, LI_OVER_CUT_END, LI_SPACE, LI_WIDTH, PC
 SITES = 4
 WN = um(0.42)
 WP = um(0.64)
+MCON_HALF = row.MCON // 2
 
 
 def build():
@@ -72,5 +73,3 @@ def build():
     cell.label("li1", "Y", y_strip.x1, y_strip.y1, y_strip.x2, y_strip.y2, port=1, direction="output")
     return row.finish(cell)
 
-
-MCON_HALF = row.MCON // 2
