@@ -45,8 +45,10 @@ def run_magic(script, workdir):
     (workdir / "magic.out").write_text(log)
     if result.returncode != 0:
         raise ToolError(f"Magic exited with {result.returncode} in {workdir}")
+    # Magic goes on after a failed load with a new empty cell, so catch that too
     for line in log.splitlines():
-        if line.startswith("Error") or "couldn't read" in line or "invalid command" in line:
+        if (line.startswith("Error") or "couldn't read" in line or "couldn't be read" in line
+                or "invalid command" in line or line.startswith("Creating new cell")):
             raise ToolError(f"Magic: {line} (in {workdir})")
     return log
 

@@ -7,7 +7,7 @@ import pytest
 
 from kuslice.build import build_cells
 from kuslice.cells import GENERATORS
-from kuslice.roundtrip import compare_gds, extract_devices, round_trip, stream_mag
+from kuslice.roundtrip import ToolError, compare_gds, extract_devices, round_trip, stream_mag
 
 CELLS = sorted(GENERATORS)
 
@@ -95,3 +95,27 @@ def test_changed_device_type_is_caught(built, tmp_path):
     print(from_mag)
     assert any("nfet_01v8_lvt" in device[0] for device in from_mag)
     assert from_mag != from_gds
+
+
+# Missing and garbled inputs
+
+
+def test_missing_mag_fails(tmp_path):
+    (tmp_path / "mag").mkdir()
+    with pytest.raises(ToolError):
+        stream_mag(tmp_path / "mag", "kuslice__nokit_1", tmp_path / "out.gds", tmp_path / "stream")
+
+
+def test_missing_or_garbled_gds_fails(built, tmp_path):
+    ours = built / "gds" / "kuslice__tap_1.gds"
+    with pytest.raises(ToolError):
+        compare_gds(tmp_path / "absent.gds", ours)
+    garbled = tmp_path / "garbled.gds"
+    garbled.write_bytes(ours.read_bytes()[:100])
+    with pytest.raises(Exception):
+        compare_gds(garbled, ours)
+
+
+def test_other_top_cell_is_a_difference(built):
+    differences = compare_gds(built / "gds" / "kuslice__fill_1.gds", built / "gds" / "kuslice__fill_2.gds")
+    assert differences and differences[0].startswith("top cell")
