@@ -41,7 +41,6 @@ def rule(name, *layers):
 # Rule values used throughout
 POLY_WIDTH = rule("poly.1a")
 POLY_SPACE = rule("poly.2")
-POLY_OVER_DIFF = rule("poly.7", "*ndiff", "nfet")
 POLY_ENDCAP = rule("poly.8", "*poly", "allfetsstd")
 DIFF_SPACE = rule("diff/tap.3", "alldifflv", "alldifflv")
 CUT = rule("licon.1", "ndc/li")
@@ -114,8 +113,8 @@ def pin_patch(cell, column, line, reach):
     half = MCON // 2
     patch = cell.rect("li1", x - half, y - half, x + half, y + half)
     top = min(patch.y2, reach[3])
-    bottom = min(max(patch.y1, reach[1]), top - LI_WIDTH)
-    if top <= max(patch.y1, reach[1]) or bottom < max(min(patch.y1, reach[1]), reach[1] - LI_WIDTH):
+    bottom = top - LI_WIDTH
+    if top <= max(patch.y1, reach[1]) or bottom < min(patch.y1, reach[1]):
         raise ValueError(f"{cell.name}: track crossing ({x}, {y}) is out of reach of its pin")
     cell.rect("li1", min(patch.x1, reach[0]), bottom, max(patch.x2, reach[2]), top)
     return patch

@@ -29,8 +29,8 @@ def build():
     # Tie the substrate to VGND
     bottom = edge + IMPLANT_OVER_DIFF
     top = bottom + height
-    if top + IMPLANT_OVER_DIFF > row.PSDM_BOTTOM - row.IMPLANT_SPACE:
-        raise ValueError("tap_1: p-tap does not fit its implant")
+    if top + IMPLANT_OVER_DIFF > row.PSDM_BOTTOM - row.IMPLANT_SPACE or top + row.NWELL_TO_PTAP > NWELL_BOTTOM:
+        raise ValueError("tap_1: p-tap does not fit its implant and well")
     cell.rect("ptap", x - width // 2, bottom, x + width // 2, top)
     y = (bottom + top) // 2
     row.contact(cell, "ptapc", x, y)
