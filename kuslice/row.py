@@ -165,14 +165,14 @@ def contact(cell, layer, x, y):
 def poly_contact(cell, x, y, pad_left=None, pad_right=None, wide=False):
     """A poly contact centred on (x, y), with its poly pad and li pad.
 
-    The pad takes the wider enclosure across the row when wide is set, else along it."""
+    The poly pad takes the larger enclosure in x when wide is set, else in y."""
     half = CUT // 2
-    across = POLY_OVER_CUT_END if wide else POLY_OVER_CUT
-    along = POLY_OVER_CUT if wide else POLY_OVER_CUT_END
+    over_x = POLY_OVER_CUT_END if wide else POLY_OVER_CUT
+    over_y = POLY_OVER_CUT if wide else POLY_OVER_CUT_END
     contact(cell, "polyc", x, y)
-    left = x - half - across if pad_left is None else pad_left
-    right = x + half + across if pad_right is None else pad_right
-    cell.rect("poly", left, y - half - along, right, y + half + along)
+    left = x - half - over_x if pad_left is None else pad_left
+    right = x + half + over_x if pad_right is None else pad_right
+    cell.rect("poly", left, y - half - over_y, right, y + half + over_y)
     cell.rect("li1", x - half, y - half - LI_OVER_CUT_END, x + half, y + half + LI_OVER_CUT_END)
     cell.poly_contacts.append((x - half, y - half, x + half, y + half))
 

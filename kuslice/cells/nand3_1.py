@@ -2,13 +2,12 @@
 
 from .. import row
 from ..geometry import um
-from ..row import (CUT, HEIGHT, LI_EDGE, LI_OVER_CUT_END, LI_SPACE, LI_WIDTH, PC_BOTTOM, POLY_EDGE,
+from ..row import (CUT, HEIGHT, LI_OVER_CUT_END, LI_SPACE, LI_WIDTH, PC_BOTTOM, POLY_EDGE,
                    POLY_OVER_CUT, POLY_SPACE)
 
 SITES = 4
 WN = um(0.42)
 WP = um(0.64)
-MCON_HALF = row.MCON // 2
 
 
 def build():
@@ -53,7 +52,7 @@ def build():
     if y_right + LI_SPACE > x_b - half:
         raise ValueError("nand3_1: no room for Y between the A and B contacts")
     row.li_column(cell, stack, 0, *n_li)
-    cell.rect("li1", min(stack.cuts[0], row.track_x(0) - MCON_HALF), n_li[0], y_right, n_li[1])
+    cell.rect("li1", stack.cuts[0], n_li[0], y_right, n_li[1])
     y_strip = cell.rect("li1", y_left, n_li[0], y_right, p_li_low[0] + LI_WIDTH)
     cell.rect("li1", y_left, p_li_low[0], stack.cuts[3] + CUT, p_li_low[0] + LI_WIDTH)
     for column in (1, 3):
@@ -61,15 +60,15 @@ def build():
     if p_high - half - LI_OVER_CUT_END - (p_li_low[0] + LI_WIDTH) < LI_SPACE:
         raise ValueError("nand3_1: Y passes too close under the VPWR contacts")
 
-    # Widen the input pads over the routing tracks
-    cell.rect("li1", row.track_x(0) - MCON_HALF, pad[0], x_a + half, pad[1])
-    cell.rect("li1", x_b - half, pad[0], row.track_x(2) + MCON_HALF, pad[1])
-    cell.rect("li1", x_c - half, pad[0], row.track_x(3) + MCON_HALF, pad[1])
+    # Give every pin a landing on the routing tracks
+    pads = {"A": (x_a, 0), "B": (x_b, 2), "C": (x_c, 3)}
+    for x, column in pads.values():
+        row.pin_patch(cell, column, 3, (x - half, pad[0], x + half, pad[1]))
+    row.pin_patch(cell, 0, 1, (stack.cuts[0], n_li[0], y_right, n_li[1]))
 
     # Label pins
-    cell.label("li1", "A", row.track_x(0) - MCON_HALF, pad[0], x_a + half, pad[1], port=1, direction="input")
-    cell.label("li1", "B", x_b - half, pad[0], row.track_x(2) + MCON_HALF, pad[1], port=1, direction="input")
-    cell.label("li1", "C", x_c - half, pad[0], row.track_x(3) + MCON_HALF, pad[1], port=1, direction="input")
+    for name, (x, _) in pads.items():
+        cell.label("li1", name, x - half, pad[0], x + half, pad[1], port=1, direction="input")
     cell.label("li1", "Y", y_strip.x1, y_strip.y1, y_strip.x2, y_strip.y2, port=1, direction="output")
     return row.finish(cell)
 
