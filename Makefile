@@ -18,10 +18,12 @@ $(INSTALLED): pyproject.toml
 
 cells: $(INSTALLED)
 	$(PYTHON) -m kuslice.build --out $(BUILD)
+	$(PYTHON) -m kuslice.liberty --lef $(BUILD)/lef/kuslice.lef --out $(BUILD)/lib
 
 # Copy the rebuilt views over the committed ones
 views: cells
 	cp $(BUILD)/lef/kuslice.lef views/kuslice.lef
+	cp $(BUILD)/lib/kuslice__*.lib views/
 
 rules: $(INSTALLED)
 	$(PYTHON) -m kuslice.rules --out data/rules.toml

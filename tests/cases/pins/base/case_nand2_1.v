@@ -1,0 +1,18 @@
+// case_nand2_1 model
+
+`timescale 1ns/1ps
+`celldefine
+module case_nand2_1 (
+    output Y,
+    input  A,
+    input  B
+`ifdef USE_POWER_PINS
+   ,inout  VPWR
+   ,inout  VGND
+   ,inout  VPB
+   ,inout  VNB
+`endif
+);
+    assign Y = ~(A & B);
+endmodule
+`endcelldefine
