@@ -20,7 +20,8 @@ make          # draw the library into build/ (GDS, .mag and LEF)
 make test     # draw, run pytest, then run signoff on every configuration
 ```
 
-The first `make` installs the package and pytest (`pip install -e ".[test]"`). CI
+The first `make` installs the package with its Python dependencies (`klayout`,
+`liberty-parser`) and pytest (`pip install -e ".[test]"`). CI
 runs `.ci/run`, which also installs the Debian packages it uses, checks that the
 tools below are on the machine and then calls `make test`.
 
@@ -54,15 +55,47 @@ widths against their goals.
 
 | folder | contents |
 |---|---|
-| `kuslice/` | geometry core, GDS, `.mag` and LEF writers, row template, round trip, rule table reader |
+| `kuslice/` | geometry core, GDS, `.mag`, LEF and interface Liberty writers, row template, round trip, rule table reader, pin agreement check |
 | `kuslice/cells/` | one generator for each drawn cell |
-| `data/` | the layer map and the rule table read from the sky130A Magic tech file |
+| `data/` | the layer map, the rule table read from the sky130A Magic tech file, and the port table (`cells.toml`) |
 | `cells/` | CDL schematics and Verilog models, written by hand |
-| `views/` | the committed LEF (`make views` rewrites it from a fresh build) |
+| `views/` | the committed LEF and Liberty (`make views` rewrites them from a fresh build) |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `tests/` | pytest suites |
+| `tests/` | pytest suites, with inputs written here in `tests/cases/` and planted faults in `tests/faults/` |
 | `doc/` | the cell guide, the design review table and the reports |
 | `shared/` | the specification and the reference documents, copied unchanged |
+
+## Views
+
+`make` writes the GDS and `.mag` of every drawn cell, the library LEF and one Liberty
+file for each corner of the limits file into `build/`. `make views` copies the LEF
+and Liberty over the committed ones in `views/`, and sign-off fails when the two
+differ. The Liberty is an interface view until the characteriser exists. It is
+written from the port table `data/cells.toml` and the LEF sizes, and holds pins,
+directions, functions, the three-state condition of ebufn_2, the latch of latbit_1,
+the clock-gating attributes of wgate_1 and the areas. It has no delay, slew,
+capacitance, power or constraint yet, so the liberty and arcs checks stay on
+`signoff/pending`. A cell that is not drawn yet gets its planned width as its area,
+and the file says so in its header.
+
+`python3 -m kuslice.pins` reads the CDL `*.PININFO` line, the Verilog module header
+(with `USE_POWER_PINS` defined), the LEF and every Liberty file of the library, and
+prints every pin whose name or direction differs between them, with the cell, the
+pin and the views. It exits with 1 on a difference and with 2 when a view is missing
+or cannot be read. `tests/test_pins.py` runs it on the library and on the cases in
+`tests/cases/pins/`.
+
+## Planted faults
+
+Each fault below is a patch in `tests/faults/` that `signoff run` applies to a copy of
+the project, rebuilds and checks. The faults check fails unless the named check
+fails on that copy. Each patch says in its first lines that it is a deliberate test
+bug.
+
+| fault | patch | must fail |
+|---|---|---|
+| a22oi_1 with its A1 and B1 pin labels exchanged | `a22oi_1_pins_exchanged.patch` | lvs of a22oi_1 |
+| the latch feedback node of latbit_1 cut (the li1 run from Q to the hold inverter input) | `latbit_1_feedback_cut.patch` | lvs of latbit_1 |
 
 ## Geometry
 
