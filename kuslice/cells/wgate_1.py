@@ -13,15 +13,14 @@ WN_OUT = um(0.42)
 WP = um(0.42)
 WP_OUT = um(0.79)
 
-# The router's li1-to-met1 pad on a pin crossing
-ACCESS_PAD = (um(0.26), um(0.29))
+# Width of the router's li1-to-met1 pad on a pin crossing
+ACCESS_PAD = um(0.26)
 
-# The latch keeps CLK on its p gate and clk_b on its n gate left of the en_b
-# contacts, and the reverse right of them. clk_b crosses under the en_b strip
-# in poly (a riser between the CLK pads), and CLK crosses over it in one met1
-# strap, which goes on over the en output and the nand's gclk_b contact to the
-# nand's CLK gate. li1 and poly alone cannot also carry CLK out of the latch on
-# the en_b side, where the nand needs it next to en.
+# The latch has CLK on its p gate and clk_b on its n gate left of the en_b
+# strip, and the reverse right of it. clk_b crosses under the strip in poly.
+# CLK crosses over it in one met1 strap, which runs on over the en and gclk_b
+# outputs to the nand, because li1 and poly cannot bring CLK out of the latch
+# on the side where en_b leaves it, and the nand needs CLK there beside en.
 
 
 def contact(cell, layer, x, y):
@@ -102,13 +101,13 @@ def build():
         raise ValueError("wgate_1: the clock crossing does not fit the channel")
 
     # Land CLK's strap clear of GATE's crossing
-    strap_x = max(s1_pc, gate_track + ACCESS_PAD[0] // 2 + met1_space + MET1_OVER_MCON)
+    strap_x = max(s1_pc, gate_track + ACCESS_PAD // 2 + met1_space + MET1_OVER_MCON)
     clk_li_right = max(s1_pc + CUT, strap_x + MCON)
     en_b_x = clk_li_right + LI_SPACE
     if en_b_x + CUT + LI_SPACE > s2_pc or en_b_x < s1 + POLY_WIDTH + CUT_TO_GATE:
         raise ValueError("wgate_1: no room for the en_b strip between the clock columns")
 
-    # Place the hold en gate, whose pad keeps clear of both neighbours, and the en inverter
+    # Place the hold gate clear of both pads, then the en inverter
     c5 = s2_right + POLY_SPACE
     c5_pad_right = c5 + CUT + 2 * POLY_OVER_CUT
     c6 = max(c5 + POLY_WIDTH + 2 * CUT_TO_GATE + CUT, c5_pad_right + POLY_SPACE)
@@ -120,7 +119,7 @@ def build():
     en_strip = c6_pc + CUT + LI_SPACE
     a_end = k6 + CUT + DIFF_OVER_CUT
 
-    # Hand en to the nand in poly, from a contact between the two diffusions
+    # Hand en to the nand in poly, from a contact in the diffusion break
     en_pc = c6 + POLY_WIDTH + POLY_SPACE + POLY_OVER_CUT
     b0 = max(a_end + DIFF_SPACE, en_pc + CUT + LI_SPACE - DIFF_OVER_CUT)
     if en_pc > en_strip + LI_WIDTH:
@@ -133,8 +132,10 @@ def build():
     c8 = k8 + CUT + CUT_TO_GATE
     c8_pc = c8 + POLY_WIDTH // 2 - CUT // 2
     c9_pc = c8_pc + CUT + 2 * POLY_OVER_CUT + POLY_SPACE
-    c9 = max(c8 + POLY_WIDTH + poly_to_diff + pdiff_overhang, c9_pc + POLY_OVER_CUT - POLY_WIDTH)
+    c9 = max(c8 + POLY_WIDTH + poly_to_diff + pdiff_overhang, c9_pc + CUT // 2 - POLY_WIDTH // 2)
     step = c9 - pdiff_overhang
+    if c9 > c9_pc + CUT + POLY_OVER_CUT:
+        raise ValueError("wgate_1: the output gate misses its poly contact")
     k9 = c8 + POLY_WIDTH + CUT_TO_GATE
     k10 = max(c9 + POLY_WIDTH + CUT_TO_GATE, c9_pc + CUT + LI_SPACE)
     b_end = k10 + CUT + DIFF_OVER_CUT
@@ -142,7 +143,7 @@ def build():
     if b_end + DIFF_EDGE > cell.width or out_track + MCON // 2 + LI_EDGE > cell.width:
         raise ValueError(f"wgate_1 needs more than {SITES} sites")
 
-    # Draw diffusion: the latch row, then the nand and output row with its wide pfet
+    # Draw diffusion: the latch, then the nand and the output inverter with its wide pfet
     cell.rect("ndiff", DIFF_EDGE, NDIFF_BOTTOM, a_end, n_top)
     cell.rect("pdiff", DIFF_EDGE, p_bottom, a_end, PDIFF_TOP)
     cell.rect("ndiff", b0, NDIFF_BOTTOM, b_end, n_top_out)
@@ -156,7 +157,7 @@ def build():
     for x in (c1, c2, c5, c6, c7, c8, c9):
         cell.rect("poly", x, bottom, x + POLY_WIDTH, top)
 
-    # Draw the split clock columns: CLK pads, then clk_b from the s1 n gate over the riser to the s2 p gate
+    # Draw the split clock columns and clk_b over the riser
     poly_contact(cell, s1_pc, low, wide=True)
     cell.rect("poly", s1, bottom, s1 + POLY_WIDTH, lower[1])
     cell.rect("poly", s1_pc, lower[0], riser + POLY_WIDTH, lower[1])
@@ -176,18 +177,12 @@ def build():
     en_pad = poly_contact(cell, en_pc, low_out)
     cell.rect("poly", en_pad.x2 - POLY_WIDTH, low_out, c7, low_out + POLY_WIDTH)
     poly_contact(cell, c8_pc, low_out)
-    c9_pad = poly_contact(cell, c9_pc, low_out)
-    cell.rect("poly", c9_pad.x1, c9_pad.y1, c9 + POLY_WIDTH, c9_pad.y2)
+    poly_contact(cell, c9_pc, low_out)
 
     # Draw the diffusion contacts
-    for x in (k0, en_b_x, k6, k10):
+    for x in (k0, k1, en_b_x, k5, k6, k7, k9, k10):
         contact(cell, "ndiffc", x, n_cut)
-        contact(cell, "pdiffc", x, p_cut)
-    for x in (k1, k5, k9):
-        contact(cell, "ndiffc", x, n_cut)
-        contact(cell, "pdiffc", x, p_cut)
-    contact(cell, "ndiffc", k7, n_cut)
-    for x in (k7, k8):
+    for x in (k0, k1, en_b_x, k5, k6, k7, k8, k9, k10):
         contact(cell, "pdiffc", x, p_cut)
     contact(cell, "pdiffc", k10, p_cut_low)
 
@@ -197,14 +192,14 @@ def build():
         cell.rect("li1", x, p_li[0], x + CUT, HEIGHT)
     cell.rect("li1", k7, p_li[0], k7 + CUT, HEIGHT)
 
-    # Join clk_b: output strip at the left edge, then along the low track to the s1 n gate
+    # Join clk_b along the left edge and the low track
     cell.rect("li1", k0, n_li[0], k0 + CUT, n_li[1])
     cell.rect("li1", k0, p_li[0], k0 + CUT, p_li[1])
     cell.rect("li1", strip, n_li[0], strip + LI_WIDTH, p_li[1])
     cell.rect("li1", strip, track_low[0], s1_pc + CUT, track_low[1])
     cell.rect("li1", s1_pc, low - LI_OVER_CUT_END, s1_pc + CUT, low + CUT + LI_OVER_CUT_END)
 
-    # Join CLK on the left: INV1 gate and s1 p gate, on the pin's track
+    # Join CLK on the pin's track
     cell.rect("li1", c1_pc, gate_low, c1_pc + CUT, clk_line[1])
     cell.rect("li1", c1_pc, clk_line[0], clk_li_right, clk_line[1])
     cell.rect("li1", s1_pc, high - LI_OVER_CUT_END, s1_pc + CUT, clk_line[1])
@@ -213,12 +208,12 @@ def build():
     # Draw GATE's pad out to its crossing
     cell.rect("li1", gate_li_left, gate_low, gate_li_right, gate_top)
 
-    # Join en_b: both contacts, the strip, and along the high track to the en inverter
+    # Join en_b along the high track
     cell.rect("li1", en_b_x, n_li[0], en_b_x + CUT, p_li[1])
     cell.rect("li1", en_b_x, high, c6_pc + CUT, high + CUT)
     cell.rect("li1", c6_pc, high - LI_OVER_CUT_END, c6_pc + CUT, high + CUT + LI_OVER_CUT_END)
 
-    # Join en: output contacts, the strip past the en_b pad, the hold gate and the nand's contact
+    # Join en past the en_b pad
     cell.rect("li1", k6, n_li[0], k6 + CUT, n_li[1])
     cell.rect("li1", k6, p_li[0], k6 + CUT, p_li[1])
     cell.rect("li1", en_strip, n_li[0], en_strip + LI_WIDTH, p_li[1])
@@ -230,13 +225,13 @@ def build():
     cell.rect("li1", en_pc, low_out - LI_OVER_CUT_END, en_pc + CUT, low_out + CUT + LI_OVER_CUT_END)
     cell.rect("li1", en_strip, low_out - LI_OVER_CUT_END, en_pc + CUT, low_out + CUT + LI_OVER_CUT_END)
 
-    # Join gclk_b: nand n output, up and along the high track, nand p output, down to the output gate
+    # Join gclk_b along the high track
     cell.rect("li1", k7, n_li[0], k7 + CUT, high + CUT)
     cell.rect("li1", k7, high, c9_pc + CUT, high + CUT)
     cell.rect("li1", k8, high, k8 + CUT, p_li[1])
     cell.rect("li1", c9_pc, low_out - LI_OVER_CUT_END, c9_pc + CUT, high + CUT)
 
-    # Land CLK's strap on the nand and s2 CLK gates
+    # Land CLK's strap on the s2 and nand gates
     for x in (s2_pc, c8_pc):
         cell.rect("li1", x, low_out - LI_OVER_CUT_END, x + CUT, low_out + CUT + LI_OVER_CUT_END)
     mcons = [(strap_x, high), (s2_pc, low_out), (c8_pc, low_out)]
@@ -247,14 +242,12 @@ def build():
     cell.rect("met1", strap_x - MET1_OVER_MCON, low_out - MET1_OVER_MCON, c8_pc + CUT + met1_end,
               low_out + CUT + MET1_OVER_MCON)
 
-    # Join GCLK: output contacts and a strip clear of the output gate's pad
-    cell.rect("li1", k10, n_li[0], k10 + CUT, n_li[1])
-    cell.rect("li1", k10, p_cut_low - LI_OVER_CUT_END, k10 + CUT, p_li[1])
+    # Join GCLK
     cell.rect("li1", k10, n_li[0], k10 + CUT, p_li[1])
 
     # Give every pin a landing on the routing tracks
     clk_track = row.track_x(1)
-    if clk_track - MCON // 2 < c1_pc or clk_track + ACCESS_PAD[0] // 2 + met1_space > strap_x - MET1_OVER_MCON:
+    if clk_track - MCON // 2 < c1_pc or clk_track + ACCESS_PAD // 2 + met1_space > strap_x - MET1_OVER_MCON:
         raise ValueError("wgate_1: CLK has no clear crossing")
     column = (out_track - row.TRACK_X0) // row.SITE
     for line in (2, 3, 4):
