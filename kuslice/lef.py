@@ -42,6 +42,23 @@ def _touching(region, box):
     return region.interacting(probe)
 
 
+def _through_met1(shapes, li_net):
+    """The li1 of a net, followed through mcons and met1 jumpers inside the cell."""
+    li = _region(shapes, "li1")
+    met1 = _region(shapes, "met1")
+    mcon = kdb.Region()
+    for shape in shapes:
+        if shape.layer == "mcon":
+            mcon.insert(kdb.Box(shape.x1, shape.y1, shape.x2, shape.y2))
+    net = li_net.dup()
+    while True:
+        straps = met1.interacting(mcon & net)
+        grown = (net + li.interacting(mcon & straps)).merged()
+        if grown.area() == net.area():
+            return net
+        net = grown
+
+
 def _connected_down(shapes, li_net):
     """Gate area and diffusion area reached from an li1 net through licon."""
     poly = _region(shapes, "poly")
@@ -73,7 +90,7 @@ def macro_text(cell):
         used[label.layer] += net
         lines.append(f"  PIN {label.text}")
         if label.layer == "li1" and label.use == "signal":
-            gate, diffusion = _connected_down(shapes, net)
+            gate, diffusion = _connected_down(shapes, _through_met1(shapes, net))
             if gate:
                 lines.append(f"    ANTENNAGATEAREA {gate:.4f} ;")
             if diffusion:

@@ -17,7 +17,11 @@ CLASSES = {"kuslice__tap_1": "CORE WELLTAP", "kuslice__fill_1": "CORE SPACER",
 GATE_AREAS = {
     ("kuslice__nand3_1", "A"): 0.42 * 0.15 + 0.64 * 0.15,
     ("kuslice__latbit_1", "D"): 0.36 * 0.15 + 0.42 * 0.15,
+    ("kuslice__a22oi_1", "A1"): 0.42 * 0.15 + 0.79 * 0.15,
 }
+
+# wgate_1 CLK reaches half of its six gates through the cell's met1 strap
+GATE_AREAS[("kuslice__wgate_1", "CLK")] = (2 * 0.36 + 4 * 0.42) * 0.15
 
 # Q drives the latch's own feedback gate, so its pin carries that gate too
 OUTPUT_GATE_AREAS = {("kuslice__latbit_1", "Q"): 0.36 * 0.15 + 0.42 * 0.15}
