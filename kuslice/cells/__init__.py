@@ -1,6 +1,6 @@
 # Cell generators
 
-from . import fill, latbit_1, nand3_1, tap_1
+from . import ebufn_2, fill, latbit_1, nand3_1, tap_1
 
 GENERATORS = {
     "kuslice__tap_1": tap_1.build,
@@ -8,4 +8,5 @@ GENERATORS = {
     "kuslice__fill_2": lambda: fill.build(2),
     "kuslice__nand3_1": nand3_1.build,
     "kuslice__latbit_1": latbit_1.build,
+    "kuslice__ebufn_2": ebufn_2.build,
 }
