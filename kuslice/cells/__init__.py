@@ -1,6 +1,6 @@
 # Cell generators
 
-from . import a22oi_1, fill, latbit_1, nand3_1, tap_1, wgate_1
+from . import a22oi_1, ebufn_2, fill, latbit_1, nand3_1, tap_1, wgate_1
 
 GENERATORS = {
     "kuslice__tap_1": tap_1.build,
@@ -10,4 +10,5 @@ GENERATORS = {
     "kuslice__latbit_1": latbit_1.build,
     "kuslice__a22oi_1": a22oi_1.build,
     "kuslice__wgate_1": wgate_1.build,
+    "kuslice__ebufn_2": ebufn_2.build,
 }
