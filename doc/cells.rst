@@ -116,7 +116,8 @@ Note that an nfet narrower than 0.42 um must be named
 ``sky130_fd_pr__special_nfet_01v8``. It is the same transistor as
 ``sky130_fd_pr__nfet_01v8`` under the standard-cell marker (areaid.sc), and Magic
 extracts it under that name. ngspice has no ``nfet_01v8`` model below 0.42 um.
-latbit_1 uses 0.36 um nfets throughout, and every other cell uses 0.42 um.
+latbit_1 uses 0.36 um nfets throughout, and so do the clock inverter and the latch
+of wgate_1. Every other nfet is 0.42 um.
 
 In the Verilog the ports follow the kit's order: outputs, inputs, then VPWR, VGND,
 VPB and VNB. The supply ports are present only when ``USE_POWER_PINS`` is defined.
@@ -157,8 +158,20 @@ planned width.
      - 2
      - 2
      -
-   * - wgate_1, ebufn_2, a22oi_1, inv_1, buf_4, conb_1
-     - 11, 7, 5, 3, 6, 3
+   * - wgate_1
+     - 11
+     - 13
+     - 0.36 and 0.42 / 0.42 and 0.79
+   * - ebufn_2
+     - 7
+     - 10
+     - 0.42 / 0.42 and 0.79
+   * - a22oi_1
+     - 5
+     - 6
+     - 0.42 / 0.79
+   * - inv_1, buf_4, conb_1
+     - 3, 6, 3
      - not drawn yet
      -
 
@@ -170,7 +183,58 @@ the 2.38 um row. The poly crossing leaves no room to contact the other two gate
 halves in place, so their contacts stand beside them, and those offsets cost the
 extra site.
 
-The gate_b jumper is the only met1 inside a cell between the rails. It runs at
-y = 1.29 to 1.52 um from x = 0.185 um to the middle of latbit_1, and at y = 0.755 to
-0.985 um from the middle to x = 2.845 um (LEF OBS). Tracks at y = 0.51 um and
-1.87 um stay free over the whole cell.
+wgate_1 misses its goal by two sites. Its latch has the same split clock columns as
+latbit_1, with CLK on one row and clk_b on the other on either side of the en_b
+contact column, and the NAND needs CLK again beside en at the far end of the latch.
+clk_b crosses between the two clocked columns in poly, and CLK reaches its three
+gate groups through one met1 strap. The poly crossing of clk_b costs one site,
+because its riser must keep poly spacing to the CLK contacts on both sides. The
+second site goes to contact and pin clearances (the GATE landing, GCLK beside the
+output inverter's input contact, the en contact of the hold gate). The clock
+inverter and the latch use 0.36 um nfets, because a 0.42 um nfet leaves the two poly
+pads of a split column 0.205 um apart, short of the 0.21 um poly spacing.
+
+ebufn_2 misses its goal by three sites. Its tri-state stage needs TE_B on the pfet
+gates and te on the nfet gates. The 0.70 um channel holds only one row of poly
+contacts, so a split gate column cannot be contacted on both halves, and the two
+TE_B pfets stand left of the two te nfets in columns of their own, each pair joined
+by a poly strap. With Z in the middle, up, down, a_b, te and TE_B all have terminals
+on both sides of Z, and li1 and poly offer only three ways past it. te and a_b
+therefore cross in two met1 jumpers, and the separate columns and jumper clearances
+cost the three sites.
+
+a22oi_1 misses its goal by one site. Its four poly contacts share the single contact
+level of the channel, so each pad must keep the poly spacing to its neighbours and
+the gate pitch grows to 0.44 um. At 5 sites the middle track falls within li1
+spacing of the A1 and B1 contacts, and the Y crossing would take the B1 track.
+
+Met1 inside the cells
+---------------------
+
+latbit_1, wgate_1 and ebufn_2 each hold met1 between the rails. Every other cell
+has met1 only in its rails. The table gives the bounding box of each piece, from the LEF OBS.
+Tracks at y = 0.51 um and 1.87 um stay free over every cell, so the macro can run
+its word lines there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - net
+     - met1 (x1 y1 x2 y2, um)
+   * - latbit_1
+     - gate_b
+     - 0.195 1.290 2.195 1.520 and 1.965 0.755 2.855 0.985
+   * - wgate_1
+     - CLK
+     - 1.420 0.815 1.650 1.550 and 1.650 0.815 4.775 1.045
+   * - ebufn_2
+     - te
+     - 0.115 1.430 3.170 1.660
+   * - ebufn_2
+     - a_b
+     - 0.965 0.865 3.620 1.495
+
+Note that a pin whose only clear crossing is at y = 0.85 um (A and Z of ebufn_2,
+every input of a22oi_1) cannot take a met1 pad there where a word line runs at
+y = 0.51 um, because the pad would come 0.125 um from the line.

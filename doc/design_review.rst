@@ -5,7 +5,8 @@ Before any design work, reviewers who had no part in the plan worked concrete ca
 through it. Each row below is a failing case that they showed, with the fix that the plan now
 carries and the test or run that covers it. Rows 12 to 16 came later: row 12 was
 found while latbit_1 was drawn, and rows 13 to 16 come from a second reading of the
-plan against the specification. A row whose part is not built yet says so, and its
+plan against the specification. Rows 17 and 18 were found while wgate_1 and ebufn_2
+were drawn. A row whose part is not built yet says so, and its
 part is held open by the row of ``signoff/pending`` that is named.
 
 .. list-table::
@@ -55,8 +56,9 @@ part is held open by the row of ``signoff/pending`` that is named.
      - medium
      - 12 transistors: an inverter on A, an inverter on TE_B and the doubled
        three-state inverter.
-     - The schematic ``cells/kuslice__ebufn_2.cdl`` has 12 devices. Its layout
-       and LVS are not covered yet (``kuslice:lvs:kuslice__ebufn_2``).
+     - LVS of ebufn_2 in ``signoff run signoff/kuslice.toml`` (12 devices and 7
+       ports match), and its logic check at the three corners, which drives Z
+       from both rails and off.
    * - 6
      - The macro has no timing view at the parent's corners (ss_100C_1v60,
        ff_n40C_1v95), and the write race is never simulated at the fast corner.
@@ -150,3 +152,31 @@ part is held open by the row of ``signoff/pending`` that is named.
        runs in a separate target that a release requires.
      - Not covered yet (``rf16x8:*``). CI takes 49 s on two cores today
        (``doc/reports/ci_time.rst``).
+   * - 17
+     - wgate_1 has the split clock columns of latbit_1 on either side of the en_b
+       contact column, and its NAND needs CLK again beside en at the far end of
+       the latch. CLK and clk_b must cross between the clocked columns, and CLK
+       must then pass the en and gclk_b links, which each join the n and p rows
+       across the whole channel. Li1 and poly alone do not close this at 11, 12
+       or 13 sites.
+     - medium
+     - clk_b crosses in poly and CLK reaches its three gate groups through one
+       met1 strap (y = 0.815 to 1.55 um), which leaves the tracks at y = 0.51 um
+       and 1.87 um free. The cell is 13 sites against a goal of 11, and its latch
+       nfets are 0.36 um. The LEF writer follows the strap, so CLK's antenna gate
+       area counts all six gates.
+     - LVS, DRC and LEF of wgate_1 in ``signoff run signoff/kuslice.toml``, and
+       ``tests/test_lef.py`` (CLK gate area 0.36 um2 by hand). The word-line
+       tracks over it are not covered yet (``rf16x8:*``).
+   * - 18
+     - The tri-state stage of ebufn_2 needs TE_B on its pfet gates and te on its
+       nfet gates. The 0.70 um channel holds one row of poly contacts, so a split
+       gate column cannot be contacted on both halves, and with Z in the middle
+       five nets must pass Z where li1 and poly give three ways past it.
+     - medium
+     - The TE_B pfets and the te nfets stand in columns of their own, joined in
+       pairs by poly straps, and te and a_b cross in two met1 jumpers that keep
+       the tracks at y = 0.51 um and 1.87 um free. The cell is 10 sites against a
+       goal of 7, so a bit slice is 20 sites (9.20 um), not 17.
+     - LVS, DRC and LEF of ebufn_2 in ``signoff run signoff/kuslice.toml``. The
+       macro budgets with the wider slice are not covered yet (``rf16x8:*``).
