@@ -9,7 +9,8 @@ two always agree.
 
 The first product is a 16-word by 8-bit register file with one write port and one
 read port. It is not built yet. This release holds the geometry core, the row
-template and the first central cells.
+template, the five central cells with the tap and fill cells, and an interface
+Liberty.
 
 ## Setting up
 
@@ -43,13 +44,16 @@ specification names is served here, so none is replaced.
 | cell | function | drawn width (sites) |
 |---|---|---|
 | kuslice__latbit_1 | transparent latch, Q follows D while GATE is high | 9 |
+| kuslice__wgate_1 | write clock gate, GCLK = CLK and GATE latched while CLK is low | 13 |
+| kuslice__ebufn_2 | three-state read driver, Z = A while TE_B is low | 10 |
+| kuslice__a22oi_1 | Y = !((A1 & A2) \| (B1 & B2)) | 6 |
 | kuslice__nand3_1 | Y = !(A & B & C) | 4 |
 | kuslice__tap_1 | ties the nwell to VPWR and the substrate to VGND | 1 |
 | kuslice__fill_1, kuslice__fill_2 | rails, nwell and implants | 1, 2 |
 
-wgate_1, ebufn_2, a22oi_1, inv_1, buf_4 and conb_1 have their CDL schematics and
-Verilog models in `cells/` but no layout yet. `doc/cells.rst` gives the ports and the
-widths against their goals.
+inv_1, buf_4 and conb_1 have their CDL schematics and Verilog models in `cells/` but
+no layout yet. `doc/cells.rst` gives the ports, the widths against their goals and
+the met1 that latbit_1, wgate_1 and ebufn_2 hold inside the cell.
 
 ## Repository
 
