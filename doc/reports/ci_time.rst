@@ -51,5 +51,5 @@ most of it the Magic round trip) and runs ``signoff run signoff/kuslice.toml``
 (about 15 s). At ce15df8 it draws eight cells, writes the interface Liberty, runs
 139 pytest cases (27 s on two cores) and runs sign-off with its two planted faults.
 The two-core run at ce15df8 shared the machine with a design-review job that ran
-ngspice, so it may be a few seconds slow. Characterisation, the routed block and the macro are not built yet,
-so their stages are not in these figures.
+ngspice, so it may be a few seconds slow. Characterisation, the routed block and
+the macro are not built yet, so their stages are not in these figures.
