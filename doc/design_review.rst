@@ -6,7 +6,15 @@ through it. Each row below is a failing case that they showed, with the fix that
 carries and the test or run that covers it. Rows 12 to 16 came later: row 12 was
 found while latbit_1 was drawn, and rows 13 to 16 come from a second reading of the
 plan against the specification. Rows 17 and 18 were found while wgate_1 and ebufn_2
-were drawn. A row whose part is not built yet says so, and its
+were drawn. Rows 19 to 22 come from a review of the plan with those drawn widths, by
+a reviewer who had no part in drawing them. It assembled a write word-line row
+(wgate_1, 8 latbit_1 with fill, ebufn_2 and taps, GCLK on met1 over 75.2 um) and a
+bitline column (8 latbit_1 and ebufn_2 on a met2 bitline into a22oi_1) from the
+drawn cells, extracted them with Magic (no resistance), and simulated them in
+ngspice. Every pfet of those netlists was renamed pfet_01v8_hvt, as the plan
+requires, and inv_1 and buf_4 were schematics at 0.42 um nfets and 0.79 um pfets,
+since they are not drawn yet. Its decks and layout scripts were run outside the
+project and are not kept here. A row whose part is not built yet says so, and its
 part is held open by the row of ``signoff/pending`` that is named.
 
 .. list-table::
@@ -180,3 +188,57 @@ part is held open by the row of ``signoff/pending`` that is named.
        goal of 7, so a bit slice is 20 sites (9.20 um), not 17.
      - LVS, DRC and LEF of ebufn_2 in ``signoff run signoff/kuslice.toml``. The
        macro budgets with the wider slice are not covered yet (``rf16x8:*``).
+   * - 19
+     - Write race at ff_n40C_1v95. From CLK falling to the far latch's gate_b at
+       50% takes 0.375 ns with the drawn wgate_1 (0.266 ns with the kit's
+       dlclkp_1 in its place), while the data path (data-in latch, two inv_1,
+       buf_4, write bitline with 15 other D pins and 7 fF) takes 0.317 ns for a
+       rising D and 0.378 ns for a falling one. The margin is -57 ps (D rising)
+       and +3 ps (D falling) against a limit of at least 50 ps. The stored value
+       still held with the data side 140 ps early and flipped at 160 ps.
+     - high
+     - The data-path delay is sized from the simulated closing path of the
+       drawn wgate_1 row, not from kit gate delays, and the write-race bench
+       runs both data polarities, with the margin taken at 50% crossings. If the
+       delay chain no longer fits the periphery rows, the output nfet of wgate_1
+       (0.42 um into about 35 fF) is widened instead.
+     - Not covered yet (``rf16x8:*``, the write-race row of the macro at
+       ff_n40C_1v95).
+   * - 20
+     - Both word lines need the track at y = 0.51 um. ebufn_2's TE_B has one clear
+       crossing, at (0.69, 1.19), and a met1 drop to it from y = 1.87 um runs
+       through the te jumper. latbit_1's GATE crossings are at y = 0.85 um, and a
+       drop to them from y = 1.87 um runs through the gate_b jumper. Both pins
+       flip together in MX rows, so flipping does not help.
+     - medium
+     - RWL_B takes the track at y = 0.51 um, which TE_B forces. The redrawn
+       latbit_1 must give GATE a crossing that a met1 drop from y = 1.87 um can
+       reach, or GCLK reaches GATE through a met2 stub, whose via1 pads fit at
+       both tracks as long as the met2 column misses the bitlines.
+     - Not covered yet: the latbit_1 redraw and its pin access run, and the
+       macro's DRC and LVS (``rf16x8:*``).
+   * - 21
+     - The pin access pad of the plan (0.26 um by 0.29 um) is no kit via. The
+       kit's L1M1_PR has met1 0.29 um wide and 0.23 um tall, and L1M1_PR_R and
+       L1M1_PR_M 0.23 um wide and 0.29 um tall. The wide form at TE_B of ebufn_2
+       comes 0.13 um from the a_b jumper, and at GATE and CLK of wgate_1 0.125 um
+       from the CLK strap. The tall form at y = 0.85 um or 1.53 um comes 0.125 um
+       from a word line at y = 0.51 um or 1.87 um. Every drawn pin keeps at least
+       one legal form at one crossing.
+     - low
+     - The pin access check tries both kit forms at every crossing, requires one
+       that clears the cell's met1, and records which form the macro uses beside
+       its word-line tracks.
+     - Not covered yet (the pin access check of the LEF writer comes with the
+       latbit_1 redraw).
+   * - 22
+     - The area budget no longer holds. A bit is 20 sites (21.90 um2, planned
+       18.6 um2), the array 2803 um2 (planned 2380 um2), a row 84.64 um wide
+       (planned 74.5 um), and the macro about 3827 um2 with 19 rows (planned
+       3350 um2).
+     - low
+     - None needed for the specification: the macro is still 48% of the
+       7888 um2 core that the stock flow gives on sky130hd, and below its
+       5969 um2 of cells. The macro issue takes these widths for its floorplan.
+     - Not covered yet (``rf16x8:*``, the macro SIZE, and
+       ``study:comparison:sky130hd``).
