@@ -58,6 +58,8 @@ PC_TO_PDIFF = rule("licon.9 + psdm.5a")
 NPC_OVER_PC = um(0.1)
 NPC_SPACE = um(0.27)
 IMPLANT_SPACE = um(0.38)
+# Met1 pad that a router or the macro puts on a pin's track crossing
+PIN_PAD = (um(0.26), um(0.29))
 LI_WIDTH = rule("li.1")
 LI_SPACE = rule("li.3")
 LI_OVER_CUT_END = rule("li.5", "ndc/li")
@@ -162,19 +164,21 @@ def contact(cell, layer, x, y):
     return cell.rect(layer, x - half, y - half, x + half, y + half)
 
 
-def poly_contact(cell, x, y, pad_left=None, pad_right=None, wide=False):
-    """A poly contact centred on (x, y), with its poly pad and li pad.
+def poly_contact(cell, x, y, pad_left=None, pad_right=None, wide=False, li=True):
+    """A poly contact centred on (x, y), with its poly pad and, unless li is False, its li pad.
 
-    The poly pad takes the larger enclosure in x when wide is set, else in y."""
+    The poly pad takes the larger enclosure in x when wide is set, else in y. Returns the poly pad."""
     half = CUT // 2
     over_x = POLY_OVER_CUT_END if wide else POLY_OVER_CUT
     over_y = POLY_OVER_CUT if wide else POLY_OVER_CUT_END
     contact(cell, "polyc", x, y)
     left = x - half - over_x if pad_left is None else pad_left
     right = x + half + over_x if pad_right is None else pad_right
-    cell.rect("poly", left, y - half - over_y, right, y + half + over_y)
-    cell.rect("li1", x - half, y - half - LI_OVER_CUT_END, x + half, y + half + LI_OVER_CUT_END)
+    pad = cell.rect("poly", left, y - half - over_y, right, y + half + over_y)
+    if li:
+        cell.rect("li1", x - half, y - half - LI_OVER_CUT_END, x + half, y + half + LI_OVER_CUT_END)
     cell.poly_contacts.append((x - half, y - half, x + half, y + half))
+    return pad
 
 
 def npc(cell):

@@ -8,6 +8,8 @@ from pathlib import Path
 
 import pytest
 
+from kuslice import pins
+
 ROOT = Path(__file__).resolve().parents[1]
 CELLS = tomllib.loads((ROOT / "signoff/kuslice.limits.toml").read_text())["library"]["cells"]
 DEVICES = {
@@ -35,19 +37,11 @@ def test_cdl(cell):
     print(f"reading {path.name}", flush=True)
     lines = read_cdl(path)
 
-    # Check the subcircuit and its ports
-    subckts = [text.split() for _, text in lines if text.upper().startswith(".SUBCKT")]
-    assert len(subckts) == 1, f"{path.name}: expected one .SUBCKT, found {len(subckts)}"
-    name, *ports = subckts[0][1:]
-    assert name == cell, f"{path.name}: subckt {name}"
+    # Check the subcircuit, its ports and their directions
+    subckt = pins.read_cdl(path)
+    assert list(subckt) == [cell], f"{path.name}: subckt {list(subckt)}"
+    ports = subckt[cell]
     assert sum(text.upper() == ".ENDS" for _, text in lines) == 1, f"{path.name}: no single .ENDS"
-
-    # Check the pin directions
-    pininfo = [text.split()[1:] for _, text in lines if text.upper().startswith("*.PININFO")]
-    assert len(pininfo) == 1, f"{path.name}: expected one *.PININFO line"
-    directions = dict(item.split(":") for item in pininfo[0])
-    assert sorted(directions) == sorted(ports), f"{path.name}: PININFO {sorted(directions)} ports {sorted(ports)}"
-    assert set(directions.values()) <= {"I", "O", "B"}, f"{path.name}: directions {directions}"
 
     # Check every device line
     devices = 0

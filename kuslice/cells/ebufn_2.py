@@ -18,8 +18,7 @@ WP_INPUT = um(0.42)
 PIN_TRACKS = {"A": (8, 2), "TE_B": (1, 3)}
 Z_LINE = 2
 
-# Met1 pad that the router puts on a pin's track crossing (the kit's L1M1_PR)
-PIN_PAD = (um(0.26), um(0.29))
+PIN_PAD = row.PIN_PAD
 
 POLY_TO_DIFF = row.rule("poly.4")
 DIFF_PAST_GATE = row.rule("poly.7", "*pdiff,rpdiff")

@@ -13,8 +13,8 @@ WN_OUT = um(0.42)
 WP = um(0.42)
 WP_OUT = um(0.79)
 
-# Width of the router's li1-to-met1 pad on a pin crossing
-ACCESS_PAD = um(0.26)
+ACCESS_PAD = row.PIN_PAD[0]
+HALF = CUT // 2
 
 # The latch has CLK on its p gate and clk_b on its n gate left of the en_b
 # strip, and the reverse right of it. clk_b crosses under the strip in poly.
@@ -25,16 +25,12 @@ ACCESS_PAD = um(0.26)
 
 def contact(cell, layer, x, y):
     """A licon or mcon square with its lower left corner at (x, y)."""
-    return cell.rect(layer, x, y, x + CUT, y + CUT)
+    return row.contact(cell, layer, x + HALF, y + HALF)
 
 
 def poly_contact(cell, x, y, wide=False):
-    """A poly contact with its lower left corner at (x, y); returns the poly pad."""
-    over_x = POLY_OVER_CUT_END if wide else POLY_OVER_CUT
-    over_y = POLY_OVER_CUT if wide else POLY_OVER_CUT_END
-    contact(cell, "polyc", x, y)
-    cell.poly_contacts.append((x, y, x + CUT, y + CUT))
-    return cell.rect("poly", x - over_x, y - over_y, x + CUT + over_x, y + CUT + over_y)
+    """A poly contact with its lower left corner at (x, y) and no li pad; returns the poly pad."""
+    return row.poly_contact(cell, x + HALF, y + HALF, wide=wide, li=False)
 
 
 def build():
