@@ -9,7 +9,7 @@ TECH = "sky130A"
 # Magic type names, in the order that the .mag lists them
 ORDER = [
     "nwell", "pwell", "ndiff", "pdiff", "nsubdiff", "psubdiff", "nmos", "pmos", "scnmos", "scpmos",
-    "ndiffc", "pdiffc", "nsubdiffcont", "psubdiffcont", "poly", "polycont", "locali", "viali",
+    "scpmoshvt", "ndiffc", "pdiffc", "nsubdiffcont", "psubdiffcont", "poly", "polycont", "locali", "viali",
     "metal1", "via1", "metal2", "via2", "metal3", "via3", "metal4",
 ]
 
@@ -73,6 +73,14 @@ def paint_regions(cell):
         painted[standard_type] = gate & standard
         painted[plain_type] = gate - standard
         painted[diffusion] = diff - poly
+
+    # pfet gates under hvtp in a standard cell are the high-threshold device;
+    # Magic has no type for one outside the marker that we draw
+    high = _region(shapes, "hvtp")
+    painted["scpmoshvt"] = painted["scpmos"] & high
+    painted["scpmos"] -= high
+    if not (painted["pmos"] & high).is_empty():
+        raise ValueError(f"{cell.name}: a pfet under hvtp lies outside areaid.standardc")
     painted["poly"] = poly - regions["ndiff"] - regions["pdiff"]
 
     for name, layer in LAYERS.items():

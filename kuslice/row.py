@@ -149,6 +149,11 @@ def new_cell(name, sites, well=True):
         cell.label("pwell", "VNB", x - LI_WIDTH // 2, RAIL_HALF - LI_WIDTH, x + LI_WIDTH // 2, RAIL_HALF,
                    port=4, direction="inout", use="ground")
     cell.rect("areaid_sc", 0, 0, width, HEIGHT)
+
+    # One hvtp band over the full width, from the nwell edge (0.18 um below the
+    # lowest pfet, hvtp.3) to the top edge, so that the bands of flipped and
+    # staggered rows merge at the VPWR rail (hvtp.1 and hvtp.2)
+    cell.rect("hvtp", 0, NWELL_BOTTOM, width, HEIGHT)
     return cell
 
 

@@ -35,8 +35,31 @@ def test_mag_has_no_gds_pointer(built):
 
 def test_transistors_are_standard_cell_types(built):
     text = (built / "mag" / "kuslice__nand3_1.mag").read_text()
-    assert "<< scnmos >>" in text and "<< scpmos >>" in text
-    assert "<< nmos >>" not in text and "<< pmos >>" not in text
+    assert "<< scnmos >>" in text and "<< scpmoshvt >>" in text
+    assert "<< nmos >>" not in text and "<< pmos >>" not in text and "<< scpmos >>" not in text
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_hvtp_band_is_a_mask_hint(built, cell):
+    # One band from the nwell edge to the top edge, full width, in every cell
+    text = (built / "mag" / f"{cell}.mag").read_text()
+    layout = kdb.Layout()
+    layout.read(str(built / "gds" / f"{cell}.gds"))
+    top = layout.top_cell()
+    band = kdb.Region(top.begin_shapes_rec(layout.layer(78, 44))).merged()
+    outline = kdb.Region(top.begin_shapes_rec(layout.layer(235, 4))).bbox()
+    boxes = [polygon.bbox() for polygon in band.each()]
+    print(f"{cell}: hvtp {boxes}")
+    assert len(boxes) == 1 and list(band.each())[0].is_box()
+    hint = [line for line in text.splitlines() if line.startswith("string MASKHINTS_HVTP ")]
+    assert len(hint) == 1
+    x1, y1, x2, y2 = (int(word) for word in hint[0].split()[2:])
+    box = boxes[0]
+    assert (box.left, box.right) == (0, outline.right)
+    assert (round(box.bottom * layout.dbu, 3), round(box.top * layout.dbu, 3)) == (1.175, 2.38)
+    # Magic's units are layout units at magscale 1 2
+    assert round(layout.dbu, 6) == 0.005
+    assert (x1, y1, x2, y2) == (box.left, box.bottom, box.right, box.top)
 
 
 # Planted differences

@@ -12,10 +12,11 @@ from kuslice import pins
 
 ROOT = Path(__file__).resolve().parents[1]
 CELLS = tomllib.loads((ROOT / "signoff/kuslice.limits.toml").read_text())["library"]["cells"]
+# Every pfet is the high-threshold device (architecture, row template)
 DEVICES = {
     "sky130_fd_pr__nfet_01v8",
     "sky130_fd_pr__special_nfet_01v8",
-    "sky130_fd_pr__pfet_01v8",
+    "sky130_fd_pr__pfet_01v8_hvt",
 }
 
 
@@ -33,7 +34,19 @@ def read_cdl(path):
 
 @pytest.mark.parametrize("cell", CELLS)
 def test_cdl(cell):
-    path = ROOT / "cells" / f"{cell}.cdl"
+    check_cdl(cell, ROOT / "cells" / f"{cell}.cdl")
+
+
+def test_cdl_standard_threshold_pfet_refused(tmp_path):
+    text = (ROOT / "cells" / "kuslice__nand3_1.cdl").read_text()
+    assert "sky130_fd_pr__pfet_01v8_hvt " in text
+    path = tmp_path / "kuslice__nand3_1.cdl"
+    path.write_text(text.replace("sky130_fd_pr__pfet_01v8_hvt ", "sky130_fd_pr__pfet_01v8 ", 1))
+    with pytest.raises(AssertionError, match=r"device sky130_fd_pr__pfet_01v8\n"):
+        check_cdl("kuslice__nand3_1", path)
+
+
+def check_cdl(cell, path):
     print(f"reading {path.name}", flush=True)
     lines = read_cdl(path)
 
