@@ -21,9 +21,8 @@ RAIL_HALF = um(0.24)
 NWELL_BOTTOM = um(1.175)
 NWELL_OVER = um(0.19)
 
-# Poly contact row of the simple cells, and the NPC band that every cell
-# carries where its NPC comes near a side edge, so that neighbours merge
-PC_BOTTOM = um(1.025)
+# NPC band that every cell carries where its NPC comes near a side edge, so
+# that neighbours merge
 NPC_EDGE_BAND = (um(0.975), um(1.245))
 
 # Implant bands: nsdm below and psdm above in logic cells. The tap keeps the

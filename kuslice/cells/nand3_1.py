@@ -2,12 +2,12 @@
 
 from .. import row
 from ..geometry import um
-from ..row import (CUT, HEIGHT, LI_OVER_CUT_END, LI_SPACE, LI_WIDTH, PC_BOTTOM, POLY_EDGE,
-                   POLY_OVER_CUT, POLY_SPACE)
+from ..row import (CUT, HEIGHT, LI_OVER_CUT_END, LI_SPACE, LI_WIDTH, PC_TO_NDIFF, PC_TO_PDIFF,
+                   POLY_EDGE, POLY_OVER_CUT, POLY_SPACE)
 
 SITES = 4
 WN = um(0.42)
-WP = um(0.64)
+WP = um(0.79)
 
 
 def build():
@@ -20,7 +20,10 @@ def build():
     stack = row.Stack(gaps, (cell.width - row.Stack.span(gaps)) // 2)
     n_top = row.NDIFF_BOTTOM + WN
     p_bottom = row.PDIFF_TOP - WP
-    n_y = row.diff_cuts(row.NDIFF_BOTTOM, n_top, count=1)[0]
+
+    # Keep the n contacts low, clear of the VGND rail's li1, so that the poly
+    # contacts above them can sit at the foot of the channel
+    n_y = max(row.NDIFF_BOTTOM + row.DIFF_OVER_CUT_END, LI_WIDTH // 2 + LI_SPACE + LI_OVER_CUT_END) + half
     p_high = row.diff_cuts(p_bottom, row.PDIFF_TOP, count=1, where="top")[0]
     p_low = row.diff_cuts(p_bottom, row.PDIFF_TOP, count=1, where="bottom")[0]
     row.draw_stack(cell, stack, WN, WP, {0: [n_y], 3: [n_y]}, {0: [p_high], 1: [p_low], 2: [p_high], 3: [p_low]})
@@ -33,8 +36,12 @@ def build():
     for column in (0, 2):
         row.li_column(cell, stack, column, p_high - half - LI_OVER_CUT_END, HEIGHT)
 
-    # Place the input contacts: A left of its gate, B on its gate, C right of its gate
-    y = PC_BOTTOM + half
+    # Place the input contacts at the foot of the channel: A left of its gate,
+    # B on its gate, C right of its gate
+    pc_level = n_top + PC_TO_NDIFF
+    if pc_level + CUT > p_bottom - PC_TO_PDIFF:
+        raise ValueError("nand3_1: the poly contacts do not fit the channel")
+    y = pc_level + half
     pad = (y - half - LI_OVER_CUT_END, y + half + LI_OVER_CUT_END)
     gate_a, gate_b, gate_c = stack.gates
     x_a = POLY_EDGE + POLY_OVER_CUT + half
@@ -51,6 +58,8 @@ def build():
     y_right = y_left + LI_WIDTH
     if y_right + LI_SPACE > x_b - half:
         raise ValueError("nand3_1: no room for Y between the A and B contacts")
+    if pad[0] - n_li[1] < LI_SPACE:
+        raise ValueError("nand3_1: the n contacts are too close to the poly contacts")
     row.li_column(cell, stack, 0, *n_li)
     cell.rect("li1", stack.cuts[0], n_li[0], y_right, n_li[1])
     y_strip = cell.rect("li1", y_left, n_li[0], y_right, p_li_low[0] + LI_WIDTH)
@@ -63,7 +72,7 @@ def build():
     # Give every pin a landing on the routing tracks
     pads = {"A": (x_a, 0), "B": (x_b, 2), "C": (x_c, 3)}
     for x, column in pads.values():
-        row.pin_patch(cell, column, 3, (x - half, pad[0], x + half, pad[1]))
+        row.pin_patch(cell, column, 2, (x - half, pad[0], x + half, pad[1]))
     row.pin_patch(cell, 0, 1, (stack.cuts[0], n_li[0], y_right, n_li[1]))
 
     # Label pins
