@@ -51,6 +51,12 @@ specification names is served here, so none is replaced.
 | kuslice__tap_1 | ties the nwell to VPWR and the substrate to VGND | 1 |
 | kuslice__fill_1, kuslice__fill_2 | rails, nwell and implants | 1, 2 |
 
+Every pfet is the high-threshold `sky130_fd_pr__pfet_01v8_hvt`, because the
+standard-threshold device leaks far more when hot. Every cell, tap_1 and the fill
+cells included, carries one hvtp band over its full width from the nwell edge
+(y = 1.175 um) to the top edge, so that the bands of neighbouring and flipped rows
+merge. `doc/reports/pfet_threshold.rst` gives the measurement behind this choice.
+
 inv_1, buf_4 and conb_1 have their CDL schematics and Verilog models in `cells/` but
 no layout yet. `doc/cells.rst` gives the ports, the widths against their goals and
 the met1 that latbit_1, wgate_1 and ebufn_2 hold inside the cell.
@@ -106,7 +112,8 @@ bug.
 Shapes are held in integer units of 5 nm, the Magic internal grid at `magscale 1 2`,
 on the layers of `data/layers.toml`. The GDS writer uses the `klayout` module. The
 `.mag` writer paints transistors under areaid.sc as Magic's standard-cell types
-(scnmos, scpmos) and writes nsdm, psdm, npc and areaid.sc as `MASKHINTS` properties,
+(scnmos, and scpmoshvt under hvtp) and writes nsdm, psdm, npc, hvtp and areaid.sc as
+`MASKHINTS` properties,
 so that the GDS that Magic writes from the `.mag` equals ours. The round trip
 (`python3 -m kuslice.roundtrip CELL ...` after `make`) checks this by an XOR on every
 layer, a comparison of the labels, and a comparison of the devices that Magic
