@@ -1,0 +1,260 @@
+pfet threshold study
+====================
+
+Every pfet in the kuslice cells is sky130_fd_pr__pfet_01v8_hvt, because with the
+standard-threshold pfet_01v8 a cell leaks 7.6 nW to 8.5 nW at 125 C, which is too
+much for a storage array. The high-threshold pfet cuts that leakage by a factor of 60
+to 180 at 125 C and slows a rising output by 17% to 38% at equal width, so the pfets
+are widened where the timing needs it. This report gives the measurement of both
+forms on the extracted layouts.
+
+Method
+------
+
+``benches/pfet_threshold/run.py`` runs ngspice 45 on the netlists that ``signoff
+extract`` writes, with the kit models in ``libs.tech/combined/sky130.lib.spice``.
+The hvt form is the extracted netlist as it is. The standard form is a copy in which
+every pfet_01v8_hvt is renamed pfet_01v8, so both forms have the same layout and
+parasitics.
+
+.. list-table::
+   :header-rows: 1
+
+   * - item
+     - value
+   * - supply
+     - 1.8 V on VPWR and VPB, VGND and VNB at 0 V
+   * - gmin
+     - 1e-15 S in every deck (the default 1e-12 S adds about 7 pW per cell)
+   * - leakage
+     - DC operating point at tt, current drawn from VPWR times 1.8 V, mean over the
+       input states (8 for nand3_1, 6 for latbit_1)
+   * - delay
+     - transient at ss into 5 fF, input ramp from rail to rail in 100 ps, from 50% of
+       the input to 50% of the output
+   * - state check
+     - the output of every leakage state, and of every delay run before and after the
+       edge, must be within 10% of the supply of its rail
+
+The latbit_1 states are GATE high with D low and high, and GATE low with each value
+of D and of the stored bit. Its hold states start from a ``.nodeset`` on Q and on
+the storage node store_b. Without it, the operating point of the hvt form left Q at
+0.75 V in one hold state at -40 C and at 0.76 V in another at 25 C, and the runner
+refuses such a state instead of averaging it.
+
+Study
+-----
+
+Leakage is given at tt in nW and delays at ss in ps. The rising arcs are A falling
+to Y rising for nand3_1 (B = C = 1) and D rising to Q rising for latbit_1 (GATE = 1).
+The falling arcs are the same inputs in the other sense.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - form
+     - leakage -40 C
+     - leakage 25 C
+     - leakage 125 C
+     - rise -40 C
+     - rise 25 C
+     - rise 125 C
+     - fall -40 C
+     - fall 25 C
+     - fall 125 C
+   * - nand3_1
+     - hvt
+     - 0.00097
+     - 0.00100
+     - 0.0474
+     - 156.4
+     - 140.4
+     - 123.4
+     - 126.3
+     - 142.0
+     - 163.5
+   * - nand3_1
+     - standard
+     - 0.00106
+     - 0.0730
+     - 8.49
+     - 113.7
+     - 103.2
+     - 90.4
+     - 125.8
+     - 141.5
+     - 163.0
+   * - nand3_1
+     - ratio hvt/standard
+     - 0.917
+     - 0.0136
+     - 0.0056
+     - 1.375
+     - 1.361
+     - 1.366
+     - 1.004
+     - 1.004
+     - 1.003
+   * - latbit_1
+     - hvt
+     - 0.00543
+     - 0.00562
+     - 0.124
+     - 282.0
+     - 291.3
+     - 299.9
+     - 385.3
+     - 390.6
+     - 390.0
+   * - latbit_1
+     - standard
+     - 0.00291
+     - 0.0324
+     - 7.57
+     - 235.4
+     - 237.8
+     - 241.2
+     - 317.6
+     - 311.3
+     - 301.4
+   * - latbit_1
+     - ratio hvt/standard
+     - 1.87
+     - 0.173
+     - 0.0164
+     - 1.198
+     - 1.225
+     - 1.243
+     - 1.213
+     - 1.255
+     - 1.294
+
+The falling output of nand3_1 is driven by nfets alone and is unchanged within 0.4%.
+The falling Q of latbit_1 is 21% to 29% slower with hvt pfets, because D falling
+first raises store_b through the pfets of the write inverter before the output
+inverter pulls Q down.
+
+The hvt pfet at ss is faster when hot, so the rising delay of the hvt form is largest
+at -40 C (156.4 ps for nand3_1 against 123.4 ps at 125 C). The ratio to the standard
+form stays between 1.36 and 1.38 at all three temperatures.
+
+At -40 C both forms leak only a few pW, and latbit_1 leaks more with hvt pfets than
+with standard ones. In a separate operating point at tt, a single off pfet of 0.42 um
+drew 2.3 pA as pfet_01v8_hvt and 1.2 pA as pfet_01v8 at -40 C, and the hvt current
+hardly changed up to 25 C. The cold leakage of the hvt cells is therefore set by a
+current that barely depends on temperature.
+
+latbit_1 with standard pfets leaks 7.57 nW at 125 C here, where an earlier
+measurement with the same gmin gave 8.7 nW. Its GATE-high states draw about 10.3 nW and its hold states 5.1 nW to
+9.2 nW, so the mean depends on the states that are averaged. The cause of the 13%
+difference was not traced.
+
+Sizing
+------
+
+The table gives the output-rising delay of each drawn cell with an output at
+ss_125C_1v80 into 5 fF, with the same ramp. A ratio above 1.15 is marked, since the
+pfets are widened where the rising delay grows by more than 15%. ebufn_2 does not
+invert, so its output-rising arc is A rising.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - arc
+     - hvt (ps)
+     - standard (ps)
+     - ratio hvt/standard
+     - above 1.15
+   * - nand3_1
+     - A falling to Y rising (B = C = 1)
+     - 123.4
+     - 90.4
+     - 1.366
+     - yes
+   * - a22oi_1
+     - A1 falling to Y rising (A2 = 1, B1 = B2 = 0)
+     - 180.3
+     - 132.5
+     - 1.361
+     - yes
+   * - ebufn_2
+     - A rising to Z rising (TE_B = 0)
+     - 221.8
+     - 181.6
+     - 1.221
+     - yes
+   * - wgate_1
+     - CLK rising to GCLK rising (GATE = 1)
+     - 182.2
+     - 156.1
+     - 1.167
+     - yes
+   * - latbit_1
+     - D rising to Q rising (GATE = 1)
+     - 299.9
+     - 241.2
+     - 1.243
+     - yes
+   * - latbit_1
+     - GATE rising to Q rising (D = 1, stored 0)
+     - 278.1
+     - 217.3
+     - 1.280
+     - yes
+
+Every arc is above 1.15. The sizing table is at 125 C only, and the cold rise of the
+hvt form is slower still (see the study table).
+
+Hand check of the leakage
+-------------------------
+
+The leakage of nand3_1 with A = B = C = 1 (tt, 125 C, hvt) is compared with the off
+current of one pfet_01v8_hvt (w = 1 um, l = 0.15 um, Vgs = 0, Vds = -1.8 V, tt,
+125 C, gmin 1e-15 S) times the width of the three off pfets in the extracted netlist.
+The runner fails if the two differ by more than a factor of 2 either way.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - cell current from VPWR
+     - 106.3 pA
+   * - pfet off current per um of width
+     - 34.65 pA
+   * - off pfet width
+     - 1.92 um (3 pfets of 0.64 um)
+   * - estimate
+     - 66.5 pA
+   * - cell over estimate
+     - 1.60
+
+The cell draws more than the estimate for two reasons, found in a separate operating
+point. The kit model gives 48 pA per um at w = 0.64 um, against 34.6 pA per um at
+1 um, and the drain and source junctions of the three pfets add about 14 pA.
+
+Cross-check of the delay ratio
+------------------------------
+
+The saturation currents of the two pfets (w = 1 um, l = 0.15 um, Vgs = Vds = -1.8 V,
+ss, 125 C) are 173.3 uA for pfet_01v8 and 124.1 uA for pfet_01v8_hvt, a ratio of
+1.397. The rising delay ratio hvt/standard of nand3_1 at ss, 125 C is 1.366, which is
+2.2% below the current ratio. The runner fails if they differ by more than 20% of
+the current ratio, which would catch a doubled delay or a swapped edge or sense.
+
+The run
+-------
+
+The figures come from this command, run from the root of the worktree at commit
+45fe54a on 2026-12-20, after drawing the cells with ``python3 -m kuslice.build --out
+build`` and extracting the five cells with ``signoff extract``:
+
+.. code-block:: sh
+
+   python3 benches/pfet_threshold/run.py --out build/pfet_threshold
+
+It ran 18 ngspice decks, three at a time on one thread each, in 59 s. The figures are
+of the layouts at 45fe54a, where the pfets still have the widths that were drawn for
+pfet_01v8. The study must be run again after any pfet is widened.
