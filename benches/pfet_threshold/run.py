@@ -19,6 +19,7 @@ ROOT = Path(__file__).resolve().parents[2]
 
 VDD = 1.8
 GMIN = 1e-15
+KIT_GMIN = 1e-12
 LOAD = 5e-15
 EDGE = 2e-9
 RAMP = 100e-12
@@ -353,11 +354,11 @@ def widen_mark(ratio):
 
 # Decks
 
-def deck_header(title, corner, include):
+def deck_header(title, corner, include, gmin=GMIN):
     lines = [title, f'.lib "{models_path()}" {corner}']
     if include:
         lines.append(f".include {include}")
-    lines += [f".option gmin={GMIN:g}", "", f"vpwr vpwr 0 {VDD:g}"]
+    lines += [f".option gmin={gmin:g}", "", f"vpwr vpwr 0 {VDD:g}"]
     return lines
 
 
@@ -383,9 +384,9 @@ def rail_net(value):
     return "vpwr" if value else "0"
 
 
-def leakage_deck(cell, netlist, output, states, stored, form, include):
+def leakage_deck(cell, netlist, output, states, stored, form, include, gmin=GMIN):
     tag = "" if stored is None else f", stored {stored}"
-    lines = deck_header(f"kuslice__{cell} leakage, {form} pfets{tag}", "tt", include)
+    lines = deck_header(f"kuslice__{cell} leakage, {form} pfets{tag}, gmin {gmin:g}", "tt", include, gmin)
     pins = [pin for pin, _ in states[0].inputs]
     drives = {pin: pin.lower() for pin in pins}
     for pin in pins:
@@ -491,6 +492,7 @@ class Job:
     cell: str = ""
     form: str = ""
     stored: int | None = None
+    gmin: float = GMIN
 
 
 def run_job(job, out):
@@ -550,6 +552,12 @@ def build_jobs(netlists):
     for corner, temp in (("tt", 125), ("ss", 125)):
         deck, names = device_deck(corner, temp)
         jobs.append(Job(f"device_{corner}", deck, names, "device"))
+
+    # Repeat the nand3_1 leakage at ngspice's default gmin, to show what it adds
+    netlist, include = netlists["nand3_1", "hvt"]
+    output, states = LEAKAGE["nand3_1"]
+    deck, names = leakage_deck("nand3_1", netlist, output, states, None, "hvt", include, KIT_GMIN)
+    jobs.append(Job("leak_nand3_1_hvt_kit_gmin", deck, names, "leak", "nand3_1", "hvt", None, KIT_GMIN))
     return jobs
 
 
@@ -559,6 +567,7 @@ class Study:
         self.leak = {}
         self.delay = {}
         self.device = {}
+        self.kit_gmin = {}
         self.rows = []
 
     def take(self, job, text):
@@ -585,6 +594,9 @@ class Study:
         output, states = LEAKAGE[job.cell]
         group = [state for state in states if state.stored == job.stored]
         values = parse_measures(text, job.names, source)
+        if job.gmin != GMIN:
+            self.take_kit_gmin(job, values, group, output)
+            return
         for temp in STUDY_TEMPS:
             for index, state in enumerate(group):
                 tag = f"s{index}_{temp_tag(temp)}"
@@ -602,6 +614,21 @@ class Study:
                 self.rows.append(("leakage", job.cell, job.form, "tt", temp, "mean", power * 1e9, "nW"))
                 print(f"{job.cell:9s} {job.form:8s} tt {temp:4d} C  leakage {power * 1e9:9.4f} nW"
                       f" (mean of {len(states)} states)", flush=True)
+
+    def take_kit_gmin(self, job, values, states, output):
+        for temp in STUDY_TEMPS:
+            currents = []
+            for index, state in enumerate(states):
+                tag = f"s{index}_{temp_tag(temp)}"
+                check_rail(values[f"out_{tag}"], VDD * state.output,
+                           f"{job.cell} {job.form} {temp} C gmin {job.gmin:g}, state {state.label()}: {output}")
+                currents.append(values[f"leak_{tag}"])
+            power = VDD * mean(currents)
+            self.kit_gmin[temp] = power
+            self.rows.append(("leakage", job.cell, job.form, "tt", temp, f"mean at gmin {job.gmin:g}",
+                              power * 1e9, "nW"))
+            print(f"{job.cell:9s} {job.form:8s} tt {temp:4d} C  leakage {power * 1e9:9.4f} nW"
+                  f" at gmin {job.gmin:g}", flush=True)
 
     def leakage_power(self, cell, form, temp):
         _, states = LEAKAGE[cell]
@@ -676,7 +703,12 @@ class Study:
                   "", "Delay cross-check (ss, 125 C)",
                   f"  isat standard/hvt       {checks['current_ratio']:.3f}",
                   f"  nand3_1 rise hvt/std    {checks['delay_ratio']:.3f}",
-                  f"  deviation               {checks['deviation']:+.1%}"]
+                  f"  deviation               {checks['deviation']:+.1%}",
+                  "", f"gmin (nand3_1 hvt, tt, mean over its states, nW)",
+                  f"  {'temp':>6s} {f'gmin {GMIN:g}':>12s} {f'gmin {KIT_GMIN:g}':>12s}"]
+        for temp in STUDY_TEMPS:
+            lines.append(f"  {temp:4d} C {self.leakage_power('nand3_1', 'hvt', temp) * 1e9:12.4f}"
+                         f" {self.kit_gmin[temp] * 1e9:12.4f}")
         return "\n".join(lines) + "\n"
 
     def delay_ratio(self, cell, arc_name, temp):
