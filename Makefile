@@ -4,7 +4,7 @@ PYTHON ?= python3
 BUILD := build
 INSTALLED := $(BUILD)/.installed
 
-.PHONY: all install cells views rules test pytest signoff clean
+.PHONY: all install cells views rules test pytest signoff pfet-study clean
 
 all: cells
 
@@ -27,6 +27,13 @@ views: cells
 
 rules: $(INSTALLED)
 	$(PYTHON) -m kuslice.rules --out data/rules.toml
+
+# Measure both pfet forms on the extracted cells
+pfet-study: cells
+	for cell in nand3_1 latbit_1 a22oi_1 ebufn_2 wgate_1; do \
+		signoff extract signoff/kuslice.toml kuslice__$$cell || exit 1; \
+	done
+	$(PYTHON) benches/pfet_threshold/run.py --out $(BUILD)/pfet_threshold
 
 pytest: cells
 	$(PYTHON) -m pytest -q

@@ -119,6 +119,14 @@ extracts it under that name. ngspice has no ``nfet_01v8`` model below 0.42 um.
 latbit_1 uses 0.36 um nfets throughout, and so do the clock inverter and the latch
 of wgate_1. Every other nfet is 0.42 um.
 
+Every pfet is ``sky130_fd_pr__pfet_01v8_hvt``, the high-threshold form of the 1.8 V
+pfet, as in the kit's own cells. The standard-threshold pfet_01v8 leaks 60 to 270
+times as much at 125 C (the report "pfet threshold study"). Every cell, tap_1 and
+the fill cells included, carries one hvtp band over its full width from the nwell
+edge at y = 1.175 um to the top edge. The bands of neighbouring cells and of the
+flipped row above then merge into one, and no gap or corner contact of hvtp is left
+at the VPWR rail.
+
 In the Verilog the ports follow the kit's order: outputs, inputs, then VPWR, VGND,
 VPB and VNB. The supply ports are present only when ``USE_POWER_PINS`` is defined.
 latbit_1 and wgate_1 are modelled as level-sensitive latches, which Icarus and Yosys
@@ -145,7 +153,7 @@ planned width.
    * - nand3_1
      - 4
      - 4
-     - 0.42 / 0.64
+     - 0.42 / 0.79
    * - tap_1
      - 1
      - 1
@@ -208,6 +216,49 @@ level of the channel, so each pad must keep the poly spacing to its neighbours a
 the gate pitch grows to 0.44 um. At 5 sites the middle track falls within li1
 spacing of the A1 and B1 contacts, and the Y crossing would take the B1 track.
 
+High-threshold pfets
+--------------------
+
+The hvt pfet slows a rising output by 17% to 38% at equal width (ss_125C_1v80, 5 fF,
+the report "pfet threshold study"). A pfet that was sized for the standard
+threshold is widened, within the row's 0.79 um, where a cell's rising delay would
+otherwise grow by more than 15%. The table gives the outcome for each cell with an
+output. The delays are from the run named in that report.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - pfets
+     - rise ratio at ss_125C_1v80
+     - outcome
+   * - nand3_1
+     - 0.64 um widened to 0.79 um
+     - 1.154 against the standard design at 0.64 um (1.366 before widening)
+     - Widened to the row's limit. Its poly contacts moved to the foot of the
+       channel, with the input landings at y = 0.85 um. The rise still misses the
+       15% by 0.4%.
+   * - a22oi_1
+     - 0.79 um, unchanged
+     - 1.361
+     - Already at the row's limit.
+   * - ebufn_2
+     - output stack 0.79 um, unchanged
+     - 1.221
+     - Already at the row's limit. The 0.42 um pfets of the A and TE_B inverters
+       are not on an output-rising path.
+   * - wgate_1
+     - GCLK pfet 0.79 um, unchanged
+     - 1.167
+     - Already at the row's limit. The 0.42 um latch and NAND pfets are not on the
+       CLK to GCLK rising path.
+   * - latbit_1
+     - 0.42 um, unchanged
+     - 1.243 (D to Q), 1.280 (GATE to Q)
+     - Misses the 15%. Its pfets share one diffusion strip, and above 0.44 um the
+       two levels of poly contacts in the channel come within poly.2 of each other.
+       The redraw with a separate output inverter sizes the Q pfet.
+
 Met1 inside the cells
 ---------------------
 
@@ -236,5 +287,5 @@ its word lines there.
      - 0.965 0.865 3.620 1.495
 
 Note that a pin whose only clear crossing is at y = 0.85 um (A and Z of ebufn_2,
-every input of a22oi_1) cannot take a met1 pad there where a word line runs at
+every input of a22oi_1 and of nand3_1) cannot take a met1 pad there where a word line runs at
 y = 0.51 um, because the pad would come 0.125 um from the line.

@@ -14,7 +14,8 @@ drawn cells, extracted them with Magic (no resistance), and simulated them in
 ngspice. Every pfet of those netlists was renamed pfet_01v8_hvt, as the plan
 requires, and inv_1 and buf_4 were schematics at 0.42 um nfets and 0.79 um pfets,
 since they are not drawn yet. Its decks and layout scripts were run outside the
-project and are not kept here. A row whose part is not built yet says so, and its
+project and are not kept here. Rows 23 to 26 come with the move of every pfet to
+pfet_01v8_hvt. Their failing cases were run on the drawn cells, as each row says. A row whose part is not built yet says so, and its
 part is held open by the row of ``signoff/pending`` that is named.
 
 .. list-table::
@@ -242,3 +243,50 @@ part is held open by the row of ``signoff/pending`` that is named.
        5969 um2 of cells. The macro issue takes these widths for its floorplan.
      - Not covered yet (``rf16x8:*``, the macro SIZE, and
        ``study:comparison:sky130hd``).
+   * - 23
+     - With the request's standard-threshold pfet_01v8, the extracted cells leak
+       far more when hot: nand3_1 13.3 nW and latbit_1 7.57 nW at tt 125 C
+       (mean over their input states), against 0.050 nW and 0.125 nW with
+       pfet_01v8_hvt in the same layouts. An array of such bits would leak many
+       times as much as the sky130_fd_sc_hd flip-flop array it must beat.
+     - high
+     - Every pfet is pfet_01v8_hvt under one hvtp band, and nand3_1's pfets are
+       widened to 0.79 um to win back most of the rise. The misses against the
+       15% allowance are listed in Cell library, High-threshold pfets.
+     - ``benches/pfet_threshold/run.py`` (figures and the run in the
+       report "pfet threshold study"), LVS of every cell in signoff, and
+       ``tests/test_views_parse.py``, which refuses a CDL that names a plain
+       pfet_01v8.
+   * - 24
+     - An hvtp band that ends 0.18 um beyond the pfet gates leaves a gap at the
+       VPWR rail between the bands of flipped rows. With every band ending at
+       y = 2.325 um, signoff's abutment check reported 399 hvtp.2 errors from
+       the kit deck, first between fill_1, fill_2 and tap_1 at y = 2.38 um.
+     - high
+     - One band per cell over its full width, from y = 1.175 um (the nwell
+       edge) to the top edge.
+     - abutment and drc in ``signoff run signoff/kuslice.toml``, and
+       ``tests/test_round_trip.py``, which checks the band of every drawn cell
+       and its mask hint in the ``.mag``.
+   * - 25
+     - Fill and tap cells without the band leave the bands of neighbouring
+       cells ending at their edges, and in staggered rows those bands touch at
+       a corner on the rail. With the band left out of fill_1, fill_2 and
+       tap_1, signoff's abutment check reported hvtp.1 and hvtp.2 from the kit
+       deck at a22oi_1 beside fill_1 and tap_1 at y = 2.38 um.
+     - high
+     - tap_1, fill_1 and fill_2 carry the same band, written as a mask hint in
+       their ``.mag``.
+     - abutment in ``signoff run signoff/kuslice.toml``, and
+       ``tests/test_round_trip.py`` (the band of every drawn cell).
+   * - 26
+     - ngspice's default gmin of 1e-12 S puts a conductance across every
+       junction, which outweighs the real leakage of an hvt cell when cool. The
+       extracted nand3_1 reports 7.51 pW at tt 25 C with the default, where
+       gmin 1e-15 S gives 1.01 pW.
+     - medium
+     - Every leakage operating point runs at gmin 1e-15 S, and the figure is
+       stated with the result.
+     - ``benches/pfet_threshold/run.py``, which runs at 1e-15 S and repeats
+       nand3_1 at the default (the report "pfet threshold study", gmin). The Liberty
+       leakage comes with the characteriser (``kuslice:liberty:*``).

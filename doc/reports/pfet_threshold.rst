@@ -2,10 +2,10 @@ pfet threshold study
 ====================
 
 Every pfet in the kuslice cells is sky130_fd_pr__pfet_01v8_hvt, because with the
-standard-threshold pfet_01v8 a cell leaks 7.6 nW to 8.5 nW at 125 C, which is too
+standard-threshold pfet_01v8 a cell leaks 7.6 nW to 13.3 nW at 125 C, which is too
 much for a storage array. The high-threshold pfet cuts that leakage by a factor of 60
-to 180 at 125 C and slows a rising output by 17% to 38% at equal width, so the pfets
-are widened where the timing needs it. This report gives the measurement of both
+to 270 at 125 C and slows a rising output by 17% to 38% at equal width, so the pfets
+are widened where the row leaves room. This report gives the measurement of both
 forms on the extracted layouts.
 
 Method
@@ -65,37 +65,37 @@ The falling arcs are the same inputs in the other sense.
      - fall 125 C
    * - nand3_1
      - hvt
-     - 0.00097
-     - 0.00100
-     - 0.0474
-     - 156.4
-     - 140.4
-     - 123.4
-     - 126.3
-     - 142.0
-     - 163.5
+     - 0.00099
+     - 0.00101
+     - 0.0497
+     - 129.9
+     - 118.3
+     - 104.3
+     - 129.9
+     - 146.3
+     - 168.8
    * - nand3_1
      - standard
-     - 0.00106
-     - 0.0730
-     - 8.49
-     - 113.7
-     - 103.2
-     - 90.4
-     - 125.8
-     - 141.5
-     - 163.0
+     - 0.00129
+     - 0.126
+     - 13.3
+     - 95.8
+     - 87.9
+     - 77.8
+     - 129.2
+     - 145.6
+     - 168.1
    * - nand3_1
      - ratio hvt/standard
-     - 0.917
-     - 0.0136
-     - 0.0056
-     - 1.375
-     - 1.361
-     - 1.366
+     - 0.766
+     - 0.0080
+     - 0.0037
+     - 1.355
+     - 1.345
+     - 1.341
+     - 1.005
+     - 1.005
      - 1.004
-     - 1.004
-     - 1.003
    * - latbit_1
      - hvt
      - 0.00543
@@ -130,14 +130,14 @@ The falling arcs are the same inputs in the other sense.
      - 1.255
      - 1.294
 
-The falling output of nand3_1 is driven by nfets alone and is unchanged within 0.4%.
+The falling output of nand3_1 is driven by nfets alone and is unchanged within 0.5%.
 The falling Q of latbit_1 is 21% to 29% slower with hvt pfets, because D falling
 first raises store_b through the pfets of the write inverter before the output
 inverter pulls Q down.
 
 The hvt pfet at ss is faster when hot, so the rising delay of the hvt form is largest
-at -40 C (156.4 ps for nand3_1 against 123.4 ps at 125 C). The ratio to the standard
-form stays between 1.36 and 1.38 at all three temperatures.
+at -40 C (129.9 ps for nand3_1 against 104.3 ps at 125 C). The ratio to the standard
+form stays between 1.34 and 1.36 at all three temperatures.
 
 At -40 C both forms leak only a few pW, and latbit_1 leaks more with hvt pfets than
 with standard ones. In a separate operating point at tt, a single off pfet of 0.42 um
@@ -146,17 +146,16 @@ hardly changed up to 25 C. The cold leakage of the hvt cells is therefore set by
 current that barely depends on temperature.
 
 latbit_1 with standard pfets leaks 7.57 nW at 125 C here, where an earlier
-measurement with the same gmin gave 8.7 nW. Its GATE-high states draw about 10.3 nW and its hold states 5.1 nW to
-9.2 nW, so the mean depends on the states that are averaged. The cause of the 13%
-difference was not traced.
+measurement with the same gmin gave 8.7 nW. Its GATE-high states draw about 10.3 nW
+and its hold states 5.1 nW to 9.2 nW, so the mean depends on the states that are
+averaged. The cause of the 13% difference was not traced.
 
 Sizing
 ------
 
 The table gives the output-rising delay of each drawn cell with an output at
-ss_125C_1v80 into 5 fF, with the same ramp. A ratio above 1.15 is marked, since the
-pfets are widened where the rising delay grows by more than 15%. ebufn_2 does not
-invert, so its output-rising arc is A rising.
+ss_125C_1v80 into 5 fF, with the same ramp, for both forms of the layout as it is
+now drawn. ebufn_2 does not invert, so its output-rising arc is A rising.
 
 .. list-table::
    :header-rows: 1
@@ -166,46 +165,89 @@ invert, so its output-rising arc is A rising.
      - hvt (ps)
      - standard (ps)
      - ratio hvt/standard
-     - above 1.15
    * - nand3_1
      - A falling to Y rising (B = C = 1)
-     - 123.4
-     - 90.4
-     - 1.366
-     - yes
+     - 104.3
+     - 77.8
+     - 1.341
    * - a22oi_1
      - A1 falling to Y rising (A2 = 1, B1 = B2 = 0)
      - 180.3
      - 132.5
      - 1.361
-     - yes
    * - ebufn_2
      - A rising to Z rising (TE_B = 0)
      - 221.8
      - 181.6
      - 1.221
-     - yes
    * - wgate_1
      - CLK rising to GCLK rising (GATE = 1)
      - 182.2
      - 156.1
      - 1.167
-     - yes
    * - latbit_1
      - D rising to Q rising (GATE = 1)
      - 299.9
      - 241.2
      - 1.243
-     - yes
    * - latbit_1
      - GATE rising to Q rising (D = 1, stored 0)
      - 278.1
      - 217.3
      - 1.280
-     - yes
 
-Every arc is above 1.15. The sizing table is at 125 C only, and the cold rise of the
-hvt form is slower still (see the study table).
+Every arc grows by more than 15% at equal width. The pull-up pfets of a22oi_1 and
+ebufn_2 and the GCLK pfet of wgate_1 were already 0.79 um, the most that the row
+holds, so they stay as drawn. nand3_1 was widened and latbit_1 was not, as described
+below and in the cell guide.
+
+Widening
+--------
+
+The first run of this study, at commit 45fe54a, measured nand3_1 with its pfets at
+0.64 um, the width drawn for pfet_01v8. Its pfets are now 0.79 um. The table sets the
+rising and falling delays of the standard-threshold design at 0.64 um, from that
+run, beside the hvt design at 0.79 um, from the run below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - nand3_1 at ss, 5 fF
+     - -40 C
+     - 25 C
+     - 125 C
+   * - rise, pfet_01v8 at 0.64 um (ps)
+     - 113.7
+     - 103.2
+     - 90.4
+   * - rise, pfet_01v8_hvt at 0.79 um (ps)
+     - 129.9
+     - 118.3
+     - 104.3
+   * - rise ratio
+     - 1.142
+     - 1.146
+     - 1.154
+   * - fall, pfet_01v8 at 0.64 um (ps)
+     - 125.8
+     - 141.5
+     - 163.0
+   * - fall, pfet_01v8_hvt at 0.79 um (ps)
+     - 129.9
+     - 146.3
+     - 168.8
+
+At the row's full 0.79 um, the rising delay at ss_125C_1v80 is still 15.4% above the
+standard-threshold design, just over the 15% that the plan allows. The wider pfets
+also load Y with more drain, so the fall grows by 3% to 4%. At hvt and 0.64 um the
+rise ratio was 1.366.
+
+latbit_1 keeps its 0.42 um pfets. Its pfets share one diffusion strip, and its two
+levels of poly contacts in the channel come within poly.2 of each other once the
+pfets are wider than 0.44 um (signoff's drc reported poly.2 from Magic and the kit
+deck at 0.46 um and 0.48 um). 0.44 um adds 5% of width, too little to bring a rise
+ratio of 1.24 near 1.15, so the cell is left at 0.42 um until its redraw with a
+separate output inverter.
 
 Hand check of the leakage
 -------------------------
@@ -221,40 +263,65 @@ The runner fails if the two differ by more than a factor of 2 either way.
    * - figure
      - value
    * - cell current from VPWR
-     - 106.3 pA
+     - 116.7 pA
    * - pfet off current per um of width
      - 34.65 pA
    * - off pfet width
-     - 1.92 um (3 pfets of 0.64 um)
+     - 2.37 um (3 pfets of 0.79 um)
    * - estimate
-     - 66.5 pA
+     - 82.1 pA
    * - cell over estimate
-     - 1.60
+     - 1.42
 
-The cell draws more than the estimate for two reasons, found in a separate operating
-point. The kit model gives 48 pA per um at w = 0.64 um, against 34.6 pA per um at
-1 um, and the drain and source junctions of the three pfets add about 14 pA.
+The cell draws more than the estimate. At 0.64 um, the first run found two causes
+in separate operating points: the kit model gives 48 pA per um at w = 0.64 um
+against 34.6 pA per um at 1 um, and the drain and source junctions of the three
+pfets add about 14 pA. They were not measured again at 0.79 um.
 
 Cross-check of the delay ratio
 ------------------------------
 
 The saturation currents of the two pfets (w = 1 um, l = 0.15 um, Vgs = Vds = -1.8 V,
 ss, 125 C) are 173.3 uA for pfet_01v8 and 124.1 uA for pfet_01v8_hvt, a ratio of
-1.397. The rising delay ratio hvt/standard of nand3_1 at ss, 125 C is 1.366, which is
-2.2% below the current ratio. The runner fails if they differ by more than 20% of
+1.397. The rising delay ratio hvt/standard of nand3_1 at ss, 125 C is 1.341, which is
+4.0% below the current ratio. The runner fails if they differ by more than 20% of
 the current ratio, which would catch a doubled delay or a swapped edge or sense.
+
+gmin
+----
+
+Every deck sets gmin to 1e-15 S. The run repeats the nand3_1 leakage of the hvt form
+at ngspice's default of 1e-12 S, to show what the default adds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - nand3_1, hvt, tt (nW)
+     - -40 C
+     - 25 C
+     - 125 C
+   * - gmin 1e-15 S
+     - 0.00099
+     - 0.00101
+     - 0.0497
+   * - gmin 1e-12 S
+     - 0.00728
+     - 0.00751
+     - 0.0564
+
+At the default, the cell reports 7.5 times its leakage at 25 C.
 
 The run
 -------
 
-The figures come from this command, run from the root of the worktree at commit
-45fe54a on 2026-12-20, after drawing the cells with ``python3 -m kuslice.build --out
-build`` and extracting the five cells with ``signoff extract``:
+The figures come from this command, run from the repository root at commit 1b33ffc
+on 2026-12-20, after drawing the cells with ``python3 -m kuslice.build --out build``
+and extracting the five cells with ``signoff extract``:
 
 .. code-block:: sh
 
    python3 benches/pfet_threshold/run.py --out build/pfet_threshold
 
-It ran 18 ngspice decks, three at a time on one thread each, in 59 s. The figures are
-of the layouts at 45fe54a, where the pfets still have the widths that were drawn for
-pfet_01v8. The study must be run again after any pfet is widened.
+It ran 19 ngspice decks, three at a time on one thread each, in 66 s. The figures of
+the standard-threshold design at 0.64 um in the widening table come from the first
+run of the same command at commit 45fe54a.

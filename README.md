@@ -55,7 +55,8 @@ Every pfet is the high-threshold `sky130_fd_pr__pfet_01v8_hvt`, because the
 standard-threshold device leaks far more when hot. Every cell, tap_1 and the fill
 cells included, carries one hvtp band over its full width from the nwell edge
 (y = 1.175 um) to the top edge, so that the bands of neighbouring and flipped rows
-merge. `doc/reports/pfet_threshold.rst` gives the measurement behind this choice.
+merge. The report "pfet threshold study" in `doc/reports/` gives the
+measurement behind this choice.
 
 inv_1, buf_4 and conb_1 have their CDL schematics and Verilog models in `cells/` but
 no layout yet. `doc/cells.rst` gives the ports, the widths against their goals and
@@ -71,6 +72,7 @@ the met1 that latbit_1, wgate_1 and ebufn_2 hold inside the cell.
 | `cells/` | CDL schematics and Verilog models, written by hand |
 | `views/` | the committed LEF and Liberty (`make views` rewrites them from a fresh build) |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `benches/` | ngspice decks and their runners: the design review benches and the pfet threshold study |
 | `tests/` | pytest suites, with inputs written here in `tests/cases/` and planted faults in `tests/faults/` |
 | `doc/` | the cell guide, the design review table and the reports |
 | `shared/` | the specification and the reference documents, copied unchanged |
@@ -106,6 +108,16 @@ bug.
 |---|---|---|
 | a22oi_1 with its A1 and B1 pin labels exchanged | `a22oi_1_pins_exchanged.patch` | lvs of a22oi_1 |
 | the latch feedback node of latbit_1 cut (the li1 run from Q to the hold inverter input) | `latbit_1_feedback_cut.patch` | lvs of latbit_1 |
+
+## Studies
+
+`make pfet-study` extracts the five cells with an output and runs
+`benches/pfet_threshold/run.py`. It measures leakage at tt and rising and falling
+delay at ss, at -40, 25 and 125 C, with the hvt pfets as drawn and with every pfet
+renamed to the standard-threshold device, and checks one leakage figure against a
+hand calculation and the delay ratio against the ratio of the two pfets' currents.
+It takes about a minute and is not part of `make test`. The report "pfet threshold
+study" in `doc/reports/` holds the figures of its last run.
 
 ## Geometry
 
