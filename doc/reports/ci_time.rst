@@ -15,13 +15,16 @@ on.
      - 2 cores, a638082 (s)
      - 8 cores, ce15df8 (s)
      - 2 cores, ce15df8 (s)
+     - 2 cores, 22198b5 (s)
    * - install-debian
      - 13
      - 5
      - 4
      - 13
      - 5
+     - 4
    * - check-tools
+     - 0
      - 0
      - 0
      - 0
@@ -33,23 +36,28 @@ on.
      - 7
      - 8
      - 9
+     - 10
    * - test (draw, pytest, signoff run)
      - 28
      - 33
      - 30
      - 46
      - 66
+     - 58
    * - total
      - 50
      - 49
      - 41
      - 67
      - 80
+     - 72
 
 At a638082 the test stage draws the five drawn cells, runs 90 pytest cases (14 s,
 most of it the Magic round trip) and runs ``signoff run signoff/kuslice.toml``
 (about 15 s). At ce15df8 it draws eight cells, writes the interface Liberty, runs
 139 pytest cases (27 s on two cores) and runs sign-off with its two planted faults.
 The two-core run at ce15df8 shared the machine with a design-review job that ran
-ngspice, so it may be a few seconds slow. Characterisation, the routed block and
+ngspice, so it may be a few seconds slow. At 22198b5, with hvt pfets in every
+cell, it runs 175 pytest cases (22 s on two cores), 30 of them for the pfet
+threshold study's runner on saved ngspice output. Characterisation, the routed block and
 the macro are not built yet, so their stages are not in these figures.
