@@ -7,6 +7,8 @@ import pytest
 
 from kuslice.build import build_cells
 from kuslice.cells import GENERATORS
+from kuslice.geometry import Cell
+from kuslice.magout import mag_text
 from kuslice.roundtrip import ToolError, compare_gds, extract_devices, round_trip, stream_mag
 
 CELLS = sorted(GENERATORS)
@@ -142,3 +144,31 @@ def test_missing_or_garbled_gds_fails(built, tmp_path):
 def test_other_top_cell_is_a_difference(built):
     differences = compare_gds(built / "gds" / "kuslice__fill_1.gds", built / "gds" / "kuslice__fill_2.gds")
     assert differences and differences[0].startswith("top cell")
+
+
+# Paint types of the .mag writer
+
+
+def _pfet_cell(marker, band):
+    cell = Cell("kuslice__probe", 92, 476)
+    cell.rect("pdiff", 10, 300, 80, 400)
+    cell.rect("poly", 40, 280, 70, 420)
+    if marker:
+        cell.rect("areaid_sc", 0, 0, 92, 476)
+    if band:
+        cell.rect("hvtp", 0, 235, 92, 476)
+    return cell
+
+
+def test_pfet_paint_types():
+    print("painting a pfet with and without the marker and the band")
+    assert "<< scpmoshvt >>" in mag_text(_pfet_cell(True, True))
+    standard = mag_text(_pfet_cell(True, False))
+    assert "<< scpmos >>" in standard and "scpmoshvt" not in standard
+    plain = mag_text(_pfet_cell(False, False))
+    assert "<< pmos >>" in plain and "scpmos" not in plain
+
+
+def test_hvt_pfet_outside_the_marker_is_refused():
+    with pytest.raises(ValueError, match="outside areaid.standardc"):
+        mag_text(_pfet_cell(False, True))
