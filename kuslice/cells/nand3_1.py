@@ -73,7 +73,7 @@ def build():
     pads = {"A": (x_a, 0), "B": (x_b, 2), "C": (x_c, 3)}
     for x, column in pads.values():
         row.pin_patch(cell, column, 2, (x - half, pad[0], x + half, pad[1]))
-    row.pin_patch(cell, 0, 1, (stack.cuts[0], n_li[0], y_right, n_li[1]))
+    row.pin_patch(cell, 1, 4, (stack.cuts[1], p_li_low[0], stack.cuts[1] + CUT, p_li_low[1]))
 
     # Label pins
     for name, (x, _) in pads.items():
