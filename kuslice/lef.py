@@ -2,8 +2,9 @@
 
 import klayout.db as kdb
 
+from . import row
 from .geometry import LAYERS, Polygon, UNITS_PER_UM
-from .row import HEIGHT, SITE, SITE_NAME
+from .row import HEIGHT, PIN_PAD, SITE, SITE_NAME
 
 # LEF layer of each drawn layer, and what a port on it connects down to
 LEF_LAYERS = {"li1": "li1", "met1": "met1", "met2": "met2", "met3": "met3", "met4": "met4",
@@ -71,6 +72,31 @@ def _connected_down(shapes, li_net):
     return gates.area() / scale, diffusion.area() / scale
 
 
+def clear_crossings(met1, net):
+    """Track crossings of a pin's li1 where an mcon fits and the met1 pad clears the cell's met1."""
+    space = row.rule("met1.2")
+    found = []
+    for x, y in row.on_track(net):
+        pad = kdb.Region(kdb.Box(x - PIN_PAD[0] // 2, y - PIN_PAD[1] // 2, x + PIN_PAD[0] // 2, y + PIN_PAD[1] // 2))
+        if (pad & met1).is_empty() and pad.separation_check(met1, space).is_empty():
+            found.append((x, y))
+    return found
+
+
+def access_points(cell):
+    """Clear track crossings of every li1 signal pin, by pin name."""
+    shapes, labels = cell.flat()
+    li, met1 = _region(shapes, "li1"), _region(shapes, "met1")
+    points = {}
+    for label in labels:
+        if label.port and label.layer == "li1" and label.use == "signal":
+            net = _touching(li, (label.x1, label.y1, label.x2, label.y2))
+            if net.is_empty():
+                raise ValueError(f"{cell.name}: pin {label.text} has no li1 under its label")
+            points[label.text] = clear_crossings(met1, net)
+    return points
+
+
 def macro_text(cell):
     shapes, labels = cell.flat()
     lines = [f"MACRO {cell.name}", f"  CLASS {getattr(cell, 'cell_class', 'CORE')} ;",
@@ -81,6 +107,12 @@ def macro_text(cell):
         raise ValueError(f"{cell.name} is not a whole number of sites")
     regions = {layer: _region(shapes, layer) for layer in LEF_LAYERS}
     used = {layer: kdb.Region() for layer in LEF_LAYERS}
+
+    # Refuse a pin that the router cannot reach from met1
+    for pin, points in access_points(cell).items():
+        if not points:
+            raise ValueError(f"{cell.name}: pin {pin} has no track crossing that holds an mcon inside its li1"
+                             f" with a met1 pad clear of the cell's met1")
 
     # Write pins in port order
     for label in sorted((label for label in labels if label.port), key=lambda label: label.port):

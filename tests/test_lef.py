@@ -7,8 +7,10 @@ import pytest
 from kuslice.build import build_cells
 from kuslice.cells import GENERATORS
 from kuslice.geometry import Cell
-from kuslice.lef import library_text, macro_text
-from kuslice.row import HEIGHT, SITE
+from kuslice import row
+from kuslice.geometry import um
+from kuslice.lef import access_points, library_text, macro_text
+from kuslice.row import HEIGHT, PIN_PAD, SITE
 
 CLASSES = {"kuslice__tap_1": "CORE WELLTAP", "kuslice__fill_1": "CORE SPACER",
            "kuslice__fill_2": "CORE SPACER"}
@@ -113,3 +115,77 @@ def test_pin_without_metal_refused():
     print("writing a pin whose label has no li1 under it")
     with pytest.raises(ValueError, match="pin A has no li1"):
         macro_text(cell)
+
+
+# Pin access
+
+
+def access_cell(met1=None, li=True):
+    """A two-site cell whose pin A is one mcon-sized li1 square on the crossing (0.23, 1.19)."""
+    cell = row.new_cell("probe", 2)
+    x, y = row.track_x(0), row.track_y(3)
+    half = row.MCON // 2
+    if li:
+        cell.rect("li1", x - half, y - half, x + half, y + half)
+    cell.label("li1", "A", x - half, y - half, x + half, y + half, port=1, direction="input")
+    if met1:
+        cell.rect("met1", *met1)
+    return cell, (x, y)
+
+
+def met1_right_of_pad(gap):
+    x, y = row.track_x(0), row.track_y(3)
+    left = x + PIN_PAD[0] // 2 + gap
+    return (left, y - PIN_PAD[1] // 2, left + um(0.14), y + PIN_PAD[1] // 2)
+
+
+def test_pin_with_one_clear_crossing_passes():
+    cell, crossing = access_cell()
+    print(f"access points {access_points(cell)}")
+    assert access_points(cell) == {"A": [crossing]}
+    assert "PIN A" in macro_text(cell)
+
+
+def test_pin_with_its_crossing_covered_fails():
+    x, y = row.track_x(0), row.track_y(3)
+    cell, _ = access_cell(met1=(x - um(0.1), y - um(0.1), x + um(0.1), y + um(0.1)))
+    assert access_points(cell) == {"A": []}
+    with pytest.raises(ValueError, match="kuslice__probe: pin A has no track crossing"):
+        macro_text(cell)
+
+
+def test_met1_just_inside_the_spacing_blocks_the_crossing():
+    cell, _ = access_cell(met1=met1_right_of_pad(um(0.135)))
+    assert access_points(cell) == {"A": []}
+    with pytest.raises(ValueError, match="pin A has no track crossing"):
+        macro_text(cell)
+
+
+def test_met1_at_the_spacing_leaves_the_crossing():
+    cell, crossing = access_cell(met1=met1_right_of_pad(um(0.14)))
+    assert access_points(cell) == {"A": [crossing]}
+    assert "PIN A" in macro_text(cell)
+
+
+def test_pin_without_li1_fails():
+    cell, _ = access_cell(li=False)
+    with pytest.raises(ValueError, match="pin A has no li1"):
+        macro_text(cell)
+
+
+def test_rail_blocks_the_crossings_next_to_it():
+    # A pad at y = 0.51 or 1.87 um comes 0.125 um from a rail
+    cell = row.new_cell("probe", 1)
+    x, half = row.track_x(0), row.MCON // 2
+    cell.rect("li1", x - half, row.track_y(1) - half, x + half, row.track_y(5) + half)
+    cell.label("li1", "A", x - half, row.track_y(1) - half, x + half, row.track_y(5) + half, port=1,
+               direction="input")
+    assert access_points(cell) == {"A": [(x, row.track_y(line)) for line in (2, 3, 4)]}
+
+
+def test_every_drawn_cell_has_access(library):
+    cells, _ = library
+    for name in sorted(GENERATORS):
+        points = access_points(GENERATORS[name]())
+        print(f"{name}: " + ", ".join(f"{pin} {len(found)}" for pin, found in sorted(points.items())))
+        assert all(points.values()), f"{name}: {points}"
