@@ -2,196 +2,238 @@
 
 from .. import row
 from ..geometry import um
-from ..row import (CUT, CUT_TO_GATE, DIFF_EDGE, DIFF_OVER_CUT, HEIGHT, LI_EDGE, LI_OVER_CUT_END,
-                   LI_SPACE, LI_WIDTH, MET1_OVER_MCON, NDIFF_BOTTOM, PC_TO_NDIFF, PC_TO_PDIFF,
-                   PDIFF_TOP, POLY_ENDCAP, POLY_OVER_CUT, POLY_OVER_CUT_END, POLY_SPACE, POLY_WIDTH)
-from ..rules import default_rules
+from ..row import (CUT, CUT_TO_GATE, DIFF_EDGE, DIFF_OVER_CUT, DIFF_OVER_CUT_END, DIFF_SPACE, HEIGHT, LI_EDGE,
+                   LI_OVER_CUT_END, LI_SPACE, LI_WIDTH, MCON, NDIFF_BOTTOM, PC_TO_NDIFF, PC_TO_PDIFF, PDIFF_TOP,
+                   POLY_ENDCAP, POLY_OVER_CUT, POLY_OVER_CUT_END, POLY_SPACE, POLY_WIDTH)
 
-SITES = 9
+SITES = 10
 WN = um(0.36)
 WP = um(0.42)
+WN_OUT = um(0.42)
+WP_OUT = um(0.79)
 
 HALF = CUT // 2
-PAD = CUT + 2 * POLY_OVER_CUT
+POLY_TO_DIFF = row.rule("poly.4")
 
-# The p gate of the input stage and the n gate of the feedback stage are both
-# gate_b, and they stand on either side of the store_b strip, as do the two
-# GATE halves. GATE crosses under the strip in poly and gate_b crosses over it
-# in met1, because li and poly alone cannot carry both crossings in this row.
+# The write stage has its GATE nfet at the VGND end, next to the gate
+# inverter, so a poly strap under the channel joins the two GATE gates. That
+# strap lets GATE swap sides with gate_b in poly: gate_b reaches both clocked
+# stages on the low li1 track and GATE on the high one, and each split gate is
+# contacted in place, gate_b below and GATE above in the hold stage.
+#
+# store_b joins its n and p contacts right of the hold stage, where no other
+# net crosses, and reaches the internal inverter on the high track and the
+# output gate through a poly bridge. store comes back on the low track from
+# the far side of the internal inverter.
+
+
+def cut_on(gate):
+    """Left edge of a contact centred on a gate column."""
+    return gate + POLY_WIDTH // 2 - HALF
 
 
 def columns():
-    """x of every contact column and gate, from the left end of the diffusion."""
-    x = {"c0": DIFF_OVER_CUT}
-    x["gate"] = x["c0"] + CUT + CUT_TO_GATE
-    x["c1"] = x["gate"] + POLY_WIDTH + CUT_TO_GATE
+    """x of every gate, diffusion contact and poly contact, from the cell's left edge."""
+    x = {"gb": DIFF_EDGE + DIFF_OVER_CUT, "strip": LI_EDGE}
+    x["g"] = x["gb"] + CUT + CUT_TO_GATE
+    x["vss"] = x["g"] + POLY_WIDTH + CUT_TO_GATE
 
-    # GATE contact right of the c0 strip, which steps left to make room
-    x["c0_step"] = LI_EDGE - DIFF_EDGE
-    x["gate_pc"] = x["c0_step"] + LI_WIDTH + LI_SPACE
-    if x["gate_pc"] - POLY_OVER_CUT > x["gate"] + POLY_WIDTH:
-        raise ValueError("latbit_1: GATE contact misses its gate")
+    # GATE contact clear of the gate_b strip, beside its gate
+    x["g_pc"] = x["strip"] + LI_WIDTH + LI_SPACE
+    if x["g_pc"] - POLY_OVER_CUT > x["g"] + POLY_WIDTH:
+        raise ValueError("latbit_1: the GATE contact misses its gate")
+    g_pad = x["g_pc"] + CUT + POLY_OVER_CUT
 
-    # D pad left of its gate, clear of the GATE gate and pad
-    x["d_pad"] = max(x["gate"] + POLY_WIDTH + POLY_SPACE,
-                     x["gate_pc"] + CUT + POLY_OVER_CUT + POLY_SPACE - PAD + POLY_WIDTH)
-    x["d"] = max(x["c1"] + CUT + CUT_TO_GATE, x["d_pad"] + PAD - POLY_WIDTH)
+    # Write stage: the gate_b pad of the clocked gate clears the GATE pad,
+    # then the D pad and its li clear the gate_b pad
+    x["w"] = max(x["vss"] + CUT + CUT_TO_GATE, g_pad + POLY_SPACE + POLY_OVER_CUT_END - cut_on(0))
+    w_pad = cut_on(x["w"]) + CUT + POLY_OVER_CUT_END
+    w_li = cut_on(x["w"]) + CUT + LI_OVER_CUT_END
+    x["d"] = max(x["w"] + POLY_WIDTH + POLY_SPACE,
+                 w_pad + POLY_SPACE + POLY_OVER_CUT - cut_on(0),
+                 w_li + LI_SPACE + LI_OVER_CUT_END - cut_on(0))
+    d_pad = cut_on(x["d"]) + CUT + POLY_OVER_CUT
+    d_li = cut_on(x["d"]) + CUT + LI_OVER_CUT_END
 
-    # Input stage gate_b pad left of its gate, clear of the crossing
-    x["hold_pad"] = x["d"] + POLY_WIDTH + POLY_SPACE
-    x["g3"] = x["hold_pad"] + PAD + POLY_SPACE
-    x["c2"] = x["g3"] + POLY_WIDTH + CUT_TO_GATE
-    x["g4"] = x["c2"] + CUT + CUT_TO_GATE
+    # Hold stage, with both its pads on the gate column
+    x["h"] = max(x["d"] + POLY_WIDTH + 2 * CUT_TO_GATE + CUT,
+                 d_pad + POLY_SPACE + POLY_OVER_CUT_END - cut_on(0),
+                 d_li + LI_SPACE - cut_on(0))
+    x["sb"] = (x["d"] + POLY_WIDTH + x["h"] - CUT) // 2
+    h_pad = cut_on(x["h"]) + CUT + POLY_OVER_CUT_END
 
-    # GATE contact on the crossing, clear of the store_b strip
-    x["cross_pc"] = x["c2"] - LI_SPACE - CUT
+    # store_b rises between the hold stage and the store gate, whose contact
+    # stands right of it
+    x["join"] = cut_on(x["h"]) + CUT + LI_SPACE
+    x["s"] = max(x["h"] + POLY_WIDTH + POLY_SPACE,
+                 h_pad + POLY_SPACE + POLY_OVER_CUT - cut_on(0),
+                 x["join"] + LI_WIDTH + LI_SPACE - cut_on(0))
+    x["vss_i"] = x["s"] + POLY_WIDTH + CUT_TO_GATE
+    x["i"] = x["vss_i"] + CUT + CUT_TO_GATE
+    x["st"] = x["i"] + POLY_WIDTH + CUT_TO_GATE
+    x["end_a"] = x["st"] + CUT + DIFF_OVER_CUT
 
-    # Feedback gate_b pad right of its gate, then the Q gate and pad
-    x["fb_pad"] = x["g4"] + POLY_WIDTH + POLY_SPACE
-    x["g5"] = x["fb_pad"] + PAD + POLY_SPACE
-    x["q_pad"] = x["g5"]
-    x["c3"] = x["g5"] + POLY_WIDTH + CUT_TO_GATE
+    # store_b contact on the internal inverter, pushed right so that its wide
+    # pad clears the store gate, and the store strip right of it
+    x["i_pc"] = max(cut_on(x["i"]), x["s"] + POLY_WIDTH + POLY_SPACE + POLY_OVER_CUT_END)
+    if x["i_pc"] - POLY_OVER_CUT_END > x["i"] + POLY_WIDTH:
+        raise ValueError("latbit_1: the store_b contact misses the internal inverter")
+    x["st_strip"] = x["i_pc"] + CUT + LI_SPACE
 
-    # store_b pad left of the Q strip, which steps right to make room
-    step = CUT + DIFF_OVER_CUT + DIFF_EDGE - LI_EDGE - LI_WIDTH
-    pad_clear = x["g5"] + POLY_WIDTH + POLY_SPACE + POLY_OVER_CUT + CUT + LI_SPACE - step
-    x["g6"] = max(x["c3"] + CUT + CUT_TO_GATE, x["q_pad"] + PAD + POLY_SPACE,
-                  pad_clear - CUT_TO_GATE - POLY_WIDTH)
-    x["c4"] = x["g6"] + POLY_WIDTH + CUT_TO_GATE
-    x["c4_step"] = x["c4"] + step
-    x["store_pc"] = x["c4_step"] - LI_SPACE - CUT
-    x["right"] = x["c4"] + CUT + DIFF_OVER_CUT
+    # Output inverter on a diffusion of its own
+    x["start_b"] = x["end_a"] + DIFF_SPACE
+    x["vss_o"] = x["start_b"] + DIFF_OVER_CUT
+    x["o"] = x["vss_o"] + CUT + CUT_TO_GATE
+    x["q"] = x["o"] + POLY_WIDTH + CUT_TO_GATE
+    x["end_b"] = x["q"] + CUT + DIFF_OVER_CUT
+    if x["st_strip"] + LI_WIDTH + LI_SPACE > x["vss_o"]:
+        raise ValueError("latbit_1: the store strip crowds the output inverter")
     return x
 
 
 def build():
     cell = row.new_cell("latbit_1", SITES)
     cell.cell_class = "CORE"
-    rules = default_rules()
-    poly_to_diff = rules.units("poly.4")
-    met1_end = rules.units("met1.5")
+    x = columns()
+    if x["end_b"] + DIFF_EDGE > cell.width:
+        raise ValueError(f"latbit_1 needs more than {SITES} sites")
 
-    # Set the levels of the channel
+    # Set the rows and the three li1 tracks of the channel
     n_top = NDIFF_BOTTOM + WN
     p_bottom = PDIFF_TOP - WP
-    n_cut = max(NDIFF_BOTTOM + DIFF_OVER_CUT, LI_WIDTH // 2 + LI_SPACE + LI_OVER_CUT_END)
-    p_cut = (p_bottom + PDIFF_TOP - CUT) // 2
-    if p_cut + CUT + LI_OVER_CUT_END + LI_SPACE > HEIGHT - LI_WIDTH // 2:
-        raise ValueError("latbit_1: p contacts are too close to the VPWR rail")
-    supply_n = NDIFF_BOTTOM + DIFF_OVER_CUT
-    supply_p = PDIFF_TOP - DIFF_OVER_CUT - CUT
-    low = n_top + PC_TO_NDIFF
-    high = p_bottom - PC_TO_PDIFF - CUT
+    n_top_out = NDIFF_BOTTOM + WN_OUT
+    p_bottom_out = PDIFF_TOP - WP_OUT
+    mid = (row.track_y(3) - MCON // 2, row.track_y(3) + MCON // 2)
+    high = (row.track_y(4) - MCON // 2, row.track_y(4) + MCON // 2)
+    low = (mid[0] - LI_SPACE - LI_WIDTH, mid[0] - LI_SPACE)
+    n_cut = max(NDIFF_BOTTOM + DIFF_OVER_CUT_END, LI_WIDTH // 2 + LI_SPACE + LI_OVER_CUT_END)
+    p_cut = max(p_bottom + DIFF_OVER_CUT_END, high[1] + LI_SPACE + LI_OVER_CUT_END)
+    n_li = (n_cut - LI_OVER_CUT_END, n_cut + CUT + LI_OVER_CUT_END)
+    p_li = (p_cut - LI_OVER_CUT_END, p_cut + CUT + LI_OVER_CUT_END)
+    if n_li[1] + LI_SPACE > low[0] or p_li[1] + LI_SPACE > HEIGHT - LI_WIDTH // 2:
+        raise ValueError("latbit_1: the diffusion contacts crowd the channel tracks or the rails")
+    if p_cut + CUT + DIFF_OVER_CUT_END > PDIFF_TOP:
+        raise ValueError("latbit_1: the p contacts leave the p row")
 
-    # Raise the GATE contact so that its li clears the VGND strip beside it
-    gate_level = max(low, supply_n + CUT + LI_OVER_CUT_END + LI_SPACE + LI_OVER_CUT_END)
-    neck_low = (n_top + poly_to_diff, n_top + poly_to_diff + POLY_WIDTH)
-    cross = (neck_low[1] + POLY_SPACE, neck_low[1] + POLY_SPACE + POLY_WIDTH)
-    neck_high = (cross[1] + POLY_SPACE, cross[1] + POLY_SPACE + POLY_WIDTH)
-    if neck_high[0] > high + CUT + POLY_OVER_CUT_END or neck_high[1] + poly_to_diff > p_bottom:
-        raise ValueError("latbit_1: the high neck misses its pad or the p row")
-    if neck_low[1] < low - POLY_OVER_CUT_END:
-        raise ValueError("latbit_1: the low neck misses its pad")
+    # Set the poly contact levels and the strap under the channel
+    pc_low = n_top + PC_TO_NDIFF
+    pc_high = p_bottom - PC_TO_PDIFF - CUT
+    pc_mid = mid[0]
+    strap = (n_top + POLY_TO_DIFF, n_top + POLY_TO_DIFF + POLY_WIDTH)
+    if pc_mid - POLY_OVER_CUT < strap[1] + POLY_SPACE:
+        raise ValueError("latbit_1: the gate_b pad of the write stage is too close to the GATE strap")
+    if (pc_low + CUT + POLY_OVER_CUT_END) + POLY_SPACE > pc_high - POLY_OVER_CUT:
+        raise ValueError("latbit_1: the two pads of the hold gate are too close")
+    if pc_mid + CUT > pc_high or pc_mid < pc_low:
+        raise ValueError("latbit_1: the D contact leaves the channel")
 
-    # Place the diffusion so that the Q strip lies on a routing track
-    x = columns()
-    span = x["right"] + 2 * DIFF_EDGE
-    if span > cell.width:
-        raise ValueError(f"latbit_1 needs {span} units, more than {SITES} sites")
-    q_track, _ = row.nearest_track(x["c4_step"] + LI_WIDTH // 2 + DIFF_EDGE, 0)
-    offset = q_track - LI_WIDTH // 2 - x["c4_step"]
-    if not DIFF_EDGE <= offset <= cell.width - span + DIFF_EDGE:
-        raise ValueError("latbit_1: the Q strip cannot reach a routing track")
-    x = {key: value + offset for key, value in x.items()}
-
-    # Draw diffusion and contacts
-    cell.rect("ndiff", offset, NDIFF_BOTTOM, x["right"], n_top)
-    cell.rect("pdiff", offset, p_bottom, x["right"], PDIFF_TOP)
+    # Draw diffusion
+    cell.rect("ndiff", DIFF_EDGE, NDIFF_BOTTOM, x["end_a"], n_top)
+    cell.rect("pdiff", DIFF_EDGE, p_bottom, x["end_a"], PDIFF_TOP)
+    cell.rect("ndiff", x["start_b"], NDIFF_BOTTOM, x["end_b"], n_top_out)
+    cell.rect("pdiff", x["start_b"], p_bottom_out, x["end_b"], PDIFF_TOP)
     row.implants(cell)
-    for column in ("c0", "c2", "c4"):
+
+    # Contact diffusion
+    for column in ("gb", "vss", "sb", "vss_i", "st"):
         row.contact(cell, "ndiffc", x[column] + HALF, n_cut + HALF)
         row.contact(cell, "pdiffc", x[column] + HALF, p_cut + HALF)
-    for column in ("c1", "c3"):
-        row.contact(cell, "ndiffc", x[column] + HALF, supply_n + HALF)
-        row.contact(cell, "pdiffc", x[column] + HALF, supply_p + HALF)
+    out_cuts = row.diff_cuts(p_bottom_out, p_cut + CUT + DIFF_OVER_CUT_END, where="top")
+    for column in ("vss_o", "q"):
+        row.contact(cell, "ndiffc", x[column] + HALF, n_cut + HALF)
+        for y in out_cuts:
+            row.contact(cell, "pdiffc", x[column] + HALF, y)
+    out_li = (out_cuts[0] - HALF - LI_OVER_CUT_END, out_cuts[-1] + HALF + LI_OVER_CUT_END)
+    if out_li[1] + LI_SPACE > HEIGHT - LI_WIDTH // 2:
+        raise ValueError("latbit_1: the output p contacts crowd the VPWR rail")
 
     # Draw the full gates
     bottom = NDIFF_BOTTOM - POLY_ENDCAP
     top = PDIFF_TOP + POLY_ENDCAP
-    for column in ("gate", "d", "g5", "g6"):
+    for column in ("g", "d", "s", "i", "o"):
         cell.rect("poly", x[column], bottom, x[column] + POLY_WIDTH, top)
 
-    # Cross GATE under the store_b strip: input n gate to feedback p gate
-    g3, g4 = x["g3"], x["g4"]
-    cell.rect("poly", g3, bottom, g3 + POLY_WIDTH, cross[1])
-    cell.rect("poly", g3, cross[0], g4 + POLY_WIDTH, cross[1])
-    cell.rect("poly", g4, cross[0], g4 + POLY_WIDTH, top)
+    # Strap GATE from the inverter to the write nfet
+    cell.rect("poly", x["g"], strap[0], x["w"] + POLY_WIDTH, strap[1])
+    cell.rect("poly", x["w"], bottom, x["w"] + POLY_WIDTH, strap[1])
 
-    # Lead the gate_b halves out to their pads
-    cell.rect("poly", g3, neck_high[0], g3 + POLY_WIDTH, top)
-    cell.rect("poly", x["hold_pad"], neck_high[0], g3 + POLY_WIDTH, neck_high[1])
-    cell.rect("poly", g4, bottom, g4 + POLY_WIDTH, neck_low[1])
-    cell.rect("poly", g4, neck_low[0], x["fb_pad"] + PAD, neck_low[1])
+    # Place poly contacts: GATE, gate_b of the write pfet, D
+    row.poly_contact(cell, x["g_pc"] + HALF, pc_high + HALF, pad_left=min(x["g"], x["g_pc"] - POLY_OVER_CUT))
+    w_cut = cut_on(x["w"])
+    w_pad = row.poly_contact(cell, w_cut + HALF, pc_mid + HALF, wide=True, li=False)
+    cell.rect("poly", x["w"], w_pad.y1, x["w"] + POLY_WIDTH, top)
+    d_cut = cut_on(x["d"])
+    row.poly_contact(cell, d_cut + HALF, pc_mid + HALF, li=False)
 
-    # Place poly contacts with their pads
-    def poly_contact(left, level, **pad):
-        row.poly_contact(cell, left + HALF, level + HALF, **pad)
+    # Place the hold gate's contacts: gate_b below, GATE above
+    h_cut = cut_on(x["h"])
+    h_low = row.poly_contact(cell, h_cut + HALF, pc_low + HALF)
+    h_high = row.poly_contact(cell, h_cut + HALF, pc_high + HALF, wide=True)
+    cell.rect("poly", x["h"], bottom, x["h"] + POLY_WIDTH, h_low.y2)
+    cell.rect("poly", x["h"], h_high.y1, x["h"] + POLY_WIDTH, top)
 
-    poly_contact(x["gate_pc"], gate_level, pad_right=max(x["gate_pc"] + CUT + POLY_OVER_CUT, x["gate"] + POLY_WIDTH))
-    poly_contact(x["d_pad"] + POLY_OVER_CUT, high)
-    poly_contact(x["cross_pc"], low, wide=True)
-    poly_contact(x["hold_pad"] + POLY_OVER_CUT, high)
-    poly_contact(x["fb_pad"] + POLY_OVER_CUT, low)
-    poly_contact(x["q_pad"] + POLY_OVER_CUT, low)
-    poly_contact(x["store_pc"], high, pad_left=min(x["store_pc"] - POLY_OVER_CUT, x["g6"]))
+    # Place the store and store_b contacts, and bridge store_b to the output gate
+    s_cut = cut_on(x["s"])
+    row.poly_contact(cell, s_cut + HALF, pc_low + HALF)
+    i_cut = x["i_pc"]
+    row.poly_contact(cell, i_cut + HALF, pc_high + HALF, wide=True)
+    bridge = n_top_out + POLY_TO_DIFF
+    if bridge + POLY_WIDTH + POLY_SPACE > pc_high - POLY_OVER_CUT or bridge + POLY_WIDTH + POLY_TO_DIFF > p_bottom_out:
+        raise ValueError("latbit_1: the store_b bridge is too close to a pad or the output p row")
+    cell.rect("poly", x["i"], bridge, x["o"] + POLY_WIDTH, bridge + POLY_WIDTH)
 
-    # Tie the supplies
-    for column in ("c1", "c3"):
-        cell.rect("li1", x[column], 0, x[column] + CUT, supply_n + CUT + LI_OVER_CUT_END)
-        cell.rect("li1", x[column], supply_p - LI_OVER_CUT_END, x[column] + CUT, HEIGHT)
+    # Tie the supplies; the n contact beside the store gate's pad spreads its
+    # li sideways instead of up
+    for column in ("vss", "vss_o"):
+        cell.rect("li1", x[column], 0, x[column] + CUT, n_li[1])
+    vss_i = x["vss_i"]
+    cell.rect("li1", vss_i, 0, vss_i + CUT, n_cut + CUT)
+    cell.rect("li1", vss_i - LI_OVER_CUT_END, n_cut, vss_i + CUT + LI_OVER_CUT_END, n_cut + CUT)
+    for column in ("vss", "vss_i"):
+        cell.rect("li1", x[column], p_li[0], x[column] + CUT, HEIGHT)
+    cell.rect("li1", x["vss_o"], out_li[0], x["vss_o"] + CUT, HEIGHT)
 
-    # Join store_b from n to p contact
-    strip = (n_cut - LI_OVER_CUT_END, p_cut + CUT + LI_OVER_CUT_END)
-    cell.rect("li1", x["c2"], strip[0], x["c2"] + CUT, strip[1])
+    # Join gate_b along the left edge and the low track
+    gb = x["gb"]
+    cell.rect("li1", x["strip"], n_li[0], gb + CUT, n_li[1])
+    cell.rect("li1", x["strip"], p_li[0], gb + CUT, p_li[1])
+    cell.rect("li1", x["strip"], n_li[0], x["strip"] + LI_WIDTH, p_li[1])
+    cell.rect("li1", x["strip"], low[0], h_cut + CUT, low[1])
+    cell.rect("li1", w_cut, low[0], w_cut + CUT, mid[1])
+    cell.rect("li1", w_cut - LI_OVER_CUT_END, mid[0], w_cut + CUT + LI_OVER_CUT_END, mid[1])
 
-    # Join gate_b, stepping left past the GATE contact
-    c0 = x["c0"]
-    cell.rect("li1", c0 - LI_OVER_CUT_END, n_cut, c0 + CUT + LI_OVER_CUT_END, n_cut + CUT)
-    cell.rect("li1", x["c0_step"], n_cut, x["c0_step"] + LI_WIDTH, high + CUT)
-    cell.rect("li1", c0, gate_level + CUT + LI_OVER_CUT_END + LI_SPACE, c0 + CUT, strip[1])
+    # Join GATE along the high track
+    gate = cell.rect("li1", x["g_pc"], high[0], h_cut + CUT, high[1])
 
-    # Join Q, stepping right past the store_b contact
-    c4 = x["c4"]
-    cell.rect("li1", c4 - LI_OVER_CUT_END, n_cut, c4 + CUT + LI_OVER_CUT_END, n_cut + CUT)
-    cell.rect("li1", x["c4_step"], n_cut, x["c4_step"] + LI_WIDTH, strip[1])
-    cell.rect("li1", c4, p_cut - LI_OVER_CUT_END, x["c4_step"] + LI_WIDTH, strip[1])
+    # Draw D's pad on its track crossing
+    d_li = cell.rect("li1", d_cut - LI_OVER_CUT_END, mid[0], d_cut + CUT + LI_OVER_CUT_END, mid[1])
 
-    # Run GATE, store_b and Q along the channel
-    cell.rect("li1", x["gate_pc"], low, x["cross_pc"] + CUT, low + CUT)
-    cell.rect("li1", x["c2"], high, x["store_pc"] + CUT, high + CUT)
-    cell.rect("li1", x["q_pad"] + POLY_OVER_CUT, low, x["c4_step"] + LI_WIDTH, low + CUT)
+    # Join store_b round the hold stage and out to the inverters
+    sb, join = x["sb"], x["join"]
+    cell.rect("li1", sb - LI_OVER_CUT_END, n_cut, join + LI_WIDTH, n_cut + CUT)
+    cell.rect("li1", sb, p_li[0], sb + CUT, p_li[1])
+    cell.rect("li1", sb, p_cut, join + LI_WIDTH, p_cut + CUT)
+    cell.rect("li1", join, n_cut, join + LI_WIDTH, p_cut + CUT)
+    cell.rect("li1", join, high[0], i_cut + CUT, high[1])
 
-    # Bridge gate_b over the store_b strip in met1
-    enclose = MET1_OVER_MCON
-    taps = [(c0 + HALF, high + HALF), (x["hold_pad"] + POLY_OVER_CUT + HALF, high + HALF),
-            (x["fb_pad"] + POLY_OVER_CUT + HALF, low + HALF)]
-    for mx, my in taps:
-        row.contact(cell, "mcon", mx, my)
-    step_x = x["c2"] + HALF
-    half_bar = HALF + enclose
-    cell.rect("met1", taps[0][0] - HALF - met1_end, taps[0][1] - half_bar, step_x + half_bar, taps[0][1] + half_bar)
-    cell.rect("met1", step_x - half_bar, taps[2][1] - half_bar, step_x + half_bar, taps[0][1] + half_bar)
-    cell.rect("met1", step_x - half_bar, taps[2][1] - half_bar, taps[2][0] + HALF + met1_end, taps[2][1] + half_bar)
+    # Join store beside the internal inverter and bring it back to the hold gate
+    st, strip = x["st"], x["st_strip"]
+    cell.rect("li1", st, n_li[0], st + CUT, n_li[1])
+    cell.rect("li1", st, p_li[0], st + CUT, p_li[1])
+    cell.rect("li1", st, n_li[0], strip + LI_WIDTH, n_li[0] + LI_WIDTH)
+    cell.rect("li1", st, p_li[1] - LI_WIDTH, strip + LI_WIDTH, p_li[1])
+    cell.rect("li1", strip, n_li[0], strip + LI_WIDTH, p_li[1])
+    cell.rect("li1", s_cut, low[0], strip + LI_WIDTH, low[1])
 
-    # Give D and GATE a landing on the routing tracks
-    d_pc = x["d_pad"] + POLY_OVER_CUT
-    row.pin_patch(cell, 1, 4, (d_pc, high - LI_OVER_CUT_END, d_pc + CUT, high + CUT + LI_OVER_CUT_END))
-    row.pin_patch(cell, 1, 2, (x["gate_pc"], low, x["cross_pc"] + CUT, low + CUT))
+    # Join Q on its track
+    q_track = next(track for track in map(row.track_x, range(SITES)) if track + MCON // 2 >= x["q"] + CUT)
+    q_right = max(x["q"] + CUT, q_track + MCON // 2)
+    if q_right + LI_EDGE > cell.width or q_track - MCON // 2 < x["q"]:
+        raise ValueError("latbit_1: the Q strip cannot reach a routing track")
+    q_strip = cell.rect("li1", x["q"], n_li[0], q_right, out_li[1])
 
     # Label pins
-    cell.label("li1", "D", x["d_pad"] + POLY_OVER_CUT, high, x["d_pad"] + POLY_OVER_CUT + CUT, high + CUT,
-               port=1, direction="input")
-    cell.label("li1", "GATE", x["gate_pc"], gate_level, x["gate_pc"] + CUT, gate_level + CUT, port=1,
-               direction="input")
-    cell.label("li1", "Q", x["c4_step"], low, x["c4_step"] + LI_WIDTH, strip[1], port=1, direction="output")
+    cell.label("li1", "D", d_li.x1, d_li.y1, d_li.x2, d_li.y2, port=1, direction="input")
+    cell.label("li1", "GATE", gate.x1, gate.y1, gate.x2, gate.y2, port=1, direction="input")
+    cell.label("li1", "Q", q_strip.x1, q_strip.y1, q_strip.x2, q_strip.y2, port=1, direction="output")
     return row.finish(cell)
