@@ -15,16 +15,15 @@ WP_OUT = um(0.79)
 HALF = CUT // 2
 POLY_TO_DIFF = row.rule("poly.4")
 
-# The write stage has its GATE nfet at the VGND end, next to the gate
-# inverter, so a poly strap under the channel joins the two GATE gates. That
-# strap lets GATE swap sides with gate_b in poly: gate_b reaches both clocked
-# stages on the low li1 track and GATE on the high one, and each split gate is
-# contacted in place, gate_b below and GATE above in the hold stage.
+# The write stage has its GATE nfet at the VGND end, beside the gate inverter,
+# and a poly strap at the foot of the channel joins the two. GATE thus changes
+# sides with gate_b in poly, and the clocks need no crossing in li1 or met1.
+# gate_b runs to both clocked stages on the low channel track and GATE on the
+# high one, and the hold gate is contacted in place on both halves.
 #
 # store_b joins its n and p contacts right of the hold stage, where no other
-# net crosses, and reaches the internal inverter on the high track and the
-# output gate through a poly bridge. store comes back on the low track from
-# the far side of the internal inverter.
+# net passes. It reaches the internal inverter on the high track and the
+# output gate through a poly bridge, and store returns on the low track.
 
 
 def cut_on(gate):
@@ -38,14 +37,13 @@ def columns():
     x["g"] = x["gb"] + CUT + CUT_TO_GATE
     x["vss"] = x["g"] + POLY_WIDTH + CUT_TO_GATE
 
-    # GATE contact clear of the gate_b strip, beside its gate
+    # Place the GATE contact clear of the gate_b strip
     x["g_pc"] = x["strip"] + LI_WIDTH + LI_SPACE
     if x["g_pc"] - POLY_OVER_CUT > x["g"] + POLY_WIDTH:
         raise ValueError("latbit_1: the GATE contact misses its gate")
     g_pad = x["g_pc"] + CUT + POLY_OVER_CUT
 
-    # Write stage: the gate_b pad of the clocked gate clears the GATE pad,
-    # then the D pad and its li clear the gate_b pad
+    # Place the write stage, each pad clear of the one before
     x["w"] = max(x["vss"] + CUT + CUT_TO_GATE, g_pad + POLY_SPACE + POLY_OVER_CUT_END - cut_on(0))
     w_pad = cut_on(x["w"]) + CUT + POLY_OVER_CUT_END
     w_li = cut_on(x["w"]) + CUT + LI_OVER_CUT_END
@@ -55,15 +53,14 @@ def columns():
     d_pad = cut_on(x["d"]) + CUT + POLY_OVER_CUT
     d_li = cut_on(x["d"]) + CUT + LI_OVER_CUT_END
 
-    # Hold stage, with both its pads on the gate column
+    # Place the hold stage, both pads on its gate
     x["h"] = max(x["d"] + POLY_WIDTH + 2 * CUT_TO_GATE + CUT,
                  d_pad + POLY_SPACE + POLY_OVER_CUT_END - cut_on(0),
                  d_li + LI_SPACE - cut_on(0))
     x["sb"] = (x["d"] + POLY_WIDTH + x["h"] - CUT) // 2
     h_pad = cut_on(x["h"]) + CUT + POLY_OVER_CUT_END
 
-    # store_b rises between the hold stage and the store gate, whose contact
-    # stands right of it
+    # Raise store_b beside the hold gate
     x["join"] = cut_on(x["h"]) + CUT + LI_SPACE
     x["s"] = max(x["h"] + POLY_WIDTH + POLY_SPACE,
                  h_pad + POLY_SPACE + POLY_OVER_CUT - cut_on(0),
@@ -73,14 +70,14 @@ def columns():
     x["st"] = x["i"] + POLY_WIDTH + CUT_TO_GATE
     x["end_a"] = x["st"] + CUT + DIFF_OVER_CUT
 
-    # store_b contact on the internal inverter, pushed right so that its wide
-    # pad clears the store gate, and the store strip right of it
+    # Push the store_b contact right of the internal inverter's centre, so
+    # that its wide pad clears the store gate, and join store beyond it
     x["i_pc"] = max(cut_on(x["i"]), x["s"] + POLY_WIDTH + POLY_SPACE + POLY_OVER_CUT_END)
     if x["i_pc"] - POLY_OVER_CUT_END > x["i"] + POLY_WIDTH:
         raise ValueError("latbit_1: the store_b contact misses the internal inverter")
     x["st_strip"] = x["i_pc"] + CUT + LI_SPACE
 
-    # Output inverter on a diffusion of its own
+    # Place the output inverter on a diffusion of its own
     x["start_b"] = x["end_a"] + DIFF_SPACE
     x["vss_o"] = x["start_b"] + DIFF_OVER_CUT
     x["o"] = x["vss_o"] + CUT + CUT_TO_GATE
@@ -182,16 +179,18 @@ def build():
         raise ValueError("latbit_1: the store_b bridge is too close to a pad or the output p row")
     cell.rect("poly", x["i"], bridge, x["o"] + POLY_WIDTH, bridge + POLY_WIDTH)
 
-    # Tie the supplies; the n contact beside the store gate's pad spreads its
-    # li sideways instead of up
+    # Tie the supplies
     for column in ("vss", "vss_o"):
         cell.rect("li1", x[column], 0, x[column] + CUT, n_li[1])
-    vss_i = x["vss_i"]
-    cell.rect("li1", vss_i, 0, vss_i + CUT, n_cut + CUT)
-    cell.rect("li1", vss_i - LI_OVER_CUT_END, n_cut, vss_i + CUT + LI_OVER_CUT_END, n_cut + CUT)
     for column in ("vss", "vss_i"):
         cell.rect("li1", x[column], p_li[0], x[column] + CUT, HEIGHT)
     cell.rect("li1", x["vss_o"], out_li[0], x["vss_o"] + CUT, HEIGHT)
+
+    # Spread the li of the VGND contact beside the store pad sideways, because
+    # an end above the cut would come within li spacing of the pad
+    vss_i = x["vss_i"]
+    cell.rect("li1", vss_i, 0, vss_i + CUT, n_cut + CUT)
+    cell.rect("li1", vss_i - LI_OVER_CUT_END, n_cut, vss_i + CUT + LI_OVER_CUT_END, n_cut + CUT)
 
     # Join gate_b along the left edge and the low track
     gb = x["gb"]
@@ -205,10 +204,13 @@ def build():
     # Join GATE along the high track
     gate = cell.rect("li1", x["g_pc"], high[0], h_cut + CUT, high[1])
 
-    # Draw D's pad on its track crossing
+    # Draw D's pad over its track crossing
     d_li = cell.rect("li1", d_cut - LI_OVER_CUT_END, mid[0], d_cut + CUT + LI_OVER_CUT_END, mid[1])
+    d_track, _ = row.nearest_track((d_li.x1 + d_li.x2) // 2, 0)
+    if d_track - MCON // 2 < d_li.x1 or d_track + MCON // 2 > d_li.x2:
+        raise ValueError("latbit_1: D's pad misses its track crossing")
 
-    # Join store_b round the hold stage and out to the inverters
+    # Join store_b round the hold stage and run it to the internal inverter
     sb, join = x["sb"], x["join"]
     cell.rect("li1", sb - LI_OVER_CUT_END, n_cut, join + LI_WIDTH, n_cut + CUT)
     cell.rect("li1", sb, p_li[0], sb + CUT, p_li[1])
@@ -216,7 +218,7 @@ def build():
     cell.rect("li1", join, n_cut, join + LI_WIDTH, p_cut + CUT)
     cell.rect("li1", join, high[0], i_cut + CUT, high[1])
 
-    # Join store beside the internal inverter and bring it back to the hold gate
+    # Join store and run it back to the hold gate
     st, strip = x["st"], x["st_strip"]
     cell.rect("li1", st, n_li[0], st + CUT, n_li[1])
     cell.rect("li1", st, p_li[0], st + CUT, p_li[1])
@@ -226,9 +228,9 @@ def build():
     cell.rect("li1", s_cut, low[0], strip + LI_WIDTH, low[1])
 
     # Join Q on its track
-    q_track = next(track for track in map(row.track_x, range(SITES)) if track + MCON // 2 >= x["q"] + CUT)
+    q_track = next(track for track in map(row.track_x, range(SITES)) if track - MCON // 2 >= x["q"])
     q_right = max(x["q"] + CUT, q_track + MCON // 2)
-    if q_right + LI_EDGE > cell.width or q_track - MCON // 2 < x["q"]:
+    if q_right + LI_EDGE > cell.width:
         raise ValueError("latbit_1: the Q strip cannot reach a routing track")
     q_strip = cell.rect("li1", x["q"], n_li[0], q_right, out_li[1])
 
