@@ -1,6 +1,7 @@
 # LEF writer tests
 
 import re
+from pathlib import Path
 
 import pytest
 
@@ -24,9 +25,6 @@ GATE_AREAS = {
 
 # wgate_1 CLK reaches half of its six gates through the cell's met1 strap
 GATE_AREAS[("kuslice__wgate_1", "CLK")] = (2 * 0.36 + 4 * 0.42) * 0.15
-
-# Q drives the latch's own feedback gate, so its pin carries that gate too
-OUTPUT_GATE_AREAS = {("kuslice__latbit_1", "Q"): 0.36 * 0.15 + 0.42 * 0.15}
 
 
 def blocks(text, keyword, indent=""):
@@ -92,7 +90,7 @@ def test_antenna_areas(library):
         print(f"{cell} {pin}: gate area {statement(body, 'ANTENNAGATEAREA')}, by hand {area:.4f}")
         assert float(statement(body, "ANTENNAGATEAREA")) == pytest.approx(area, abs=1e-4)
 
-    # Outputs carry their drain area, and gate area only where noted
+    # Outputs carry their drain area and no gate, since no cell feeds an output back
     for cell in cells:
         for label in cell.ports():
             if label.direction != "output":
@@ -100,12 +98,7 @@ def test_antenna_areas(library):
             body = blocks(macros[cell.name], "PIN", "  ")[label.text]
             print(f"{cell.name} {label.text}: diffusion area {statement(body, 'ANTENNADIFFAREA')}")
             assert float(statement(body, "ANTENNADIFFAREA")) > 0
-            gate = statement(body, "ANTENNAGATEAREA")
-            expected = OUTPUT_GATE_AREAS.get((cell.name, label.text))
-            if expected is None:
-                assert gate is None
-            else:
-                assert float(gate) == pytest.approx(expected, abs=1e-4)
+            assert statement(body, "ANTENNAGATEAREA") is None
 
 
 def test_pin_without_metal_refused():
@@ -189,3 +182,24 @@ def test_every_drawn_cell_has_access(library):
         points = access_points(GENERATORS[name]())
         print(f"{name}: " + ", ".join(f"{pin} {len(found)}" for pin, found in sorted(points.items())))
         assert all(points.values()), f"{name}: {points}"
+
+
+def documented_crossings():
+    """Rows of the pin access table in doc/cells.rst: (cell, pin) to the count given."""
+    text = (Path(__file__).resolve().parents[1] / "doc" / "cells.rst").read_text()
+    section = text.split("\nPin access\n----------\n", 1)
+    assert len(section) == 2, "doc/cells.rst has no Pin access section"
+    body = section[1].split("\n\n.. list-table::", 1)[1].split("\n\n", 2)
+    rows = re.findall(r"^   \* - (\S+)\n     - (\S+)\n     - (\d+)\n", body[1] if len(body) > 1 else "", re.M)
+    assert rows, "the Pin access table of doc/cells.rst has no rows"
+    return {(f"kuslice__{cell}", pin): int(count) for cell, pin, count in rows}
+
+
+def test_documented_crossings_match_the_cells():
+    documented = documented_crossings()
+    found = {}
+    for name in sorted(GENERATORS):
+        for pin, points in access_points(GENERATORS[name]()).items():
+            found[name, pin] = len(points)
+    print(f"{len(found)} pins, {len(documented)} documented")
+    assert documented == found

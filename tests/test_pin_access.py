@@ -12,10 +12,6 @@ BLOCKED_LEF = CASES / "nand3_blocked.lef"
 BLOCKED = "case_nand3_1_blocked"
 
 
-class OldLatbitD(Exception):
-    """The only pin without access is D of the old latbit_1."""
-
-
 def case(name):
     return (CASES / name).read_text()
 
@@ -33,13 +29,10 @@ def show(result):
 # Runs of OpenROAD
 
 
-@pytest.mark.xfail(strict=True, raises=OldLatbitD, reason="latbit_1 D has no access point until its redraw lands")
 def test_library_has_pin_access(tmp_path):
     print("running pin access on views/kuslice.lef")
     result = pin_access.check(ROOT / "views" / "kuslice.lef", tmp_path)
     show(result)
-    if result.failed_pins == [("kuslice__latbit_1", "D")]:
-        raise OldLatbitD(f"{len(result.failures)} DRT-0073 or missing access points on latbit_1 D")
     assert result.failures == []
 
 

@@ -19,7 +19,7 @@ let settle = 5n
 let early = -100p
 let late = 1.5n
 
-foreach load 1f 10f 30f 60f
+foreach load 1f 10f 30f 60f 100f
   alter cload = $load
 
   * bisect delta until Q ends high 5 ns after GATE falls

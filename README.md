@@ -97,6 +97,23 @@ pin and the views. It exits with 1 on a difference and with 2 when a view is mis
 or cannot be read. `tests/test_pins.py` runs it on the library and on the cases in
 `tests/cases/pins/`.
 
+## Pin access
+
+Every signal pin must be reachable from met1. The LEF writer refuses a cell with a
+signal pin that has no track crossing (x = 0.23 + 0.46k um, y = 0.17 + 0.34j um)
+where an mcon fits inside the pin's li1 and a met1 pad of 0.26 um by 0.29 um,
+centred on the crossing, keeps 0.14 um from every met1 shape of the cell, rails
+included. `doc/cells.rst` lists the clear crossings of each pin, and a test compares
+that list with the cells.
+
+`python3 -m kuslice.pin_access` places every cell with signal pins between copies of
+latbit_1 in an R0 row and in the MX row above it, gives each signal pin a net, and
+runs OpenROAD's `pin_access` with the sky130_fd_sc_hd technology LEF, `views/kuslice.lef`
+and the sky130hd track definitions from `$FLOW_HOME`. It prints the access points of
+each cell and pin, and exits with 1 on any DRT-0073, any other OpenROAD error or a
+pin without an access point. `tests/test_pin_access.py` runs it on the library and on
+a LEF with a blocked pin.
+
 ## Planted faults
 
 Each fault below is a patch in `tests/faults/` that `signoff run` applies to a copy of
