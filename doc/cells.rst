@@ -27,8 +27,8 @@ library. The table gives the short names.
      - D, GATE
      - Q
      - Q follows D while GATE is high
-     - 12
-     - 8
+     - 14
+     - 10
    * - wgate_1
      - CLK, GATE
      - GCLK
@@ -116,8 +116,8 @@ Note that an nfet narrower than 0.42 um must be named
 ``sky130_fd_pr__special_nfet_01v8``. It is the same transistor as
 ``sky130_fd_pr__nfet_01v8`` under the standard-cell marker (areaid.sc), and Magic
 extracts it under that name. ngspice has no ``nfet_01v8`` model below 0.42 um.
-latbit_1 uses 0.36 um nfets throughout, and so do the clock inverter and the latch
-of wgate_1. Every other nfet is 0.42 um.
+latbit_1 uses 0.36 um nfets except in its output inverter, and so do the clock
+inverter and the latch of wgate_1. Every other nfet is 0.42 um.
 
 Every pfet is ``sky130_fd_pr__pfet_01v8_hvt``, the high-threshold form of the 1.8 V
 pfet, as in the kit's own cells. The standard-threshold pfet_01v8 leaks 60 to 270
@@ -147,9 +147,9 @@ planned width.
      - drawn (sites)
      - devices (n / p, um)
    * - latbit_1
-     - 8
-     - 9
-     - 0.36 / 0.42
+     - 10
+     - 10
+     - 0.36 and 0.42 / 0.42 and 0.79
    * - nand3_1
      - 4
      - 4
@@ -183,13 +183,15 @@ planned width.
      - not drawn yet
      -
 
-latbit_1 misses its goal by one site. Its two stages both need GATE on one row
-and gate_b on the other, and those four gate halves stand on either side of the
-store_b contact column. GATE crosses under the store_b strip in poly, and gate_b
-crosses over it in met1, because li1 and poly alone cannot carry both crossings in
-the 2.38 um row. The poly crossing leaves no room to contact the other two gate
-halves in place, so their contacts stand beside them, and those offsets cost the
-extra site.
+latbit_1 meets its goal. Its write inverter has the clocked devices at the supply
+end, so the write stage's clock column (a GATE nfet under a gate_b pfet) stands next
+to the gate inverter, and a poly strap at the foot of the channel joins the two GATE
+gates. gate_b and GATE then reach both clocked stages on two li1 runs through the
+channel without crossing each other, and store_b joins its n and p contacts right
+of the hold stage, where no other net passes. The cell therefore holds no met1
+between its rails. From left to right its gate columns are the gate inverter, the
+write clock, D, the hold clock (a gate_b nfet under a GATE pfet), store, the
+internal inverter and, on a diffusion of its own, the output inverter.
 
 wgate_1 misses its goal by two sites. Its latch has the same split clock columns as
 latbit_1, with CLK on one row and clk_b on the other on either side of the en_b
@@ -253,17 +255,18 @@ output. The delays are from the run named in that report.
      - Already at the row's limit. The 0.42 um latch and NAND pfets are not on the
        CLK to GCLK rising path.
    * - latbit_1
-     - 0.42 um, unchanged
-     - 1.243 (D to Q), 1.280 (GATE to Q)
-     - Misses the 15%. Its pfets share one diffusion strip, and above 0.44 um the
-       two levels of poly contacts in the channel come within poly.2 of each other.
-       The redraw with a separate output inverter sizes the Q pfet.
+     - 0.42 um, and 0.79 um in the output inverter
+     - 1.149 (D to Q), 1.147 (GATE to Q)
+     - The 14-transistor redraw gives Q an inverter of its own, with a 0.79 um pfet
+       and a 0.42 um nfet. The rise is also faster than the 12-transistor cell with
+       standard-threshold pfets (216.6 ps against 241.2 ps from D, 220.0 ps against
+       217.3 ps from GATE).
 
 Met1 inside the cells
 ---------------------
 
-latbit_1, wgate_1 and ebufn_2 each hold met1 between the rails. Every other cell
-has met1 only in its rails. The table gives the bounding box of each piece, from the LEF OBS.
+wgate_1 and ebufn_2 each hold met1 between the rails. Every other cell has met1
+only in its rails. The table gives the bounding box of each piece, from the LEF OBS.
 Tracks at y = 0.51 um and 1.87 um stay free over every cell, so the macro can run
 its word lines there.
 
@@ -273,9 +276,6 @@ its word lines there.
    * - cell
      - net
      - met1 (x1 y1 x2 y2, um)
-   * - latbit_1
-     - gate_b
-     - 0.195 1.290 2.195 1.520 and 1.965 0.755 2.855 0.985
    * - wgate_1
      - CLK
      - 1.420 0.815 1.650 1.550 and 1.650 0.815 4.775 1.045
@@ -289,3 +289,101 @@ its word lines there.
 Note that a pin whose only clear crossing is at y = 0.85 um (A and Z of ebufn_2,
 every input of a22oi_1 and of nand3_1) cannot take a met1 pad there where a word line runs at
 y = 0.51 um, because the pad would come 0.125 um from the line.
+
+Pin access
+----------
+
+A router reaches a pin through an mcon and a met1 pad on one of the pin's track
+crossings (x = 0.23 + 0.46k um, y = 0.17 + 0.34j um). A crossing is clear when an
+mcon fits inside the pin's li1 there and a met1 pad of 0.26 um by 0.29 um, centred
+on it, keeps 0.14 um from every met1 shape of the cell. The pad covers the kit's
+L1M1_PR_R via (0.23 um by 0.29 um of met1). Next to a rail only y = 0.85, 1.19 and
+1.53 um can be clear. The LEF writer refuses a cell with a signal pin that has no
+clear crossing. The table lists the clear crossings of every pin, and
+``tests/test_lef.py`` fails when it differs from the cells.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - pin
+     - clear crossings
+     - where (x, y in um)
+   * - latbit_1
+     - D
+     - 1
+     - (1.61, 1.19)
+   * - latbit_1
+     - GATE
+     - 3
+     - (0.69, 1.53), (1.15, 1.53), (1.61, 1.53)
+   * - latbit_1
+     - Q
+     - 3
+     - (4.37, 0.85), (4.37, 1.19), (4.37, 1.53)
+   * - wgate_1
+     - CLK
+     - 2
+     - (0.69, 1.53), (1.15, 1.53)
+   * - wgate_1
+     - GATE
+     - 1
+     - (1.15, 1.19)
+   * - wgate_1
+     - GCLK
+     - 3
+     - (5.75, 0.85), (5.75, 1.19), (5.75, 1.53)
+   * - ebufn_2
+     - A
+     - 1
+     - (3.91, 0.85)
+   * - ebufn_2
+     - TE_B
+     - 1
+     - (0.69, 1.19)
+   * - ebufn_2
+     - Z
+     - 1
+     - (2.53, 0.85)
+   * - a22oi_1
+     - A1
+     - 1
+     - (1.15, 0.85)
+   * - a22oi_1
+     - A2
+     - 1
+     - (0.69, 0.85)
+   * - a22oi_1
+     - B1
+     - 1
+     - (1.61, 0.85)
+   * - a22oi_1
+     - B2
+     - 1
+     - (2.53, 0.85)
+   * - a22oi_1
+     - Y
+     - 3
+     - (2.07, 0.85), (2.07, 1.19), (2.07, 1.53)
+   * - nand3_1
+     - A
+     - 1
+     - (0.23, 0.85)
+   * - nand3_1
+     - B
+     - 1
+     - (1.15, 0.85)
+   * - nand3_1
+     - C
+     - 1
+     - (1.61, 0.85)
+   * - nand3_1
+     - Y
+     - 1
+     - (0.69, 1.53)
+
+latbit_1's D lands at y = 1.19 um, clear of both word-line tracks, and its GATE
+crossings at y = 1.53 um can be reached by a met1 drop from a word line at
+y = 1.87 um, since the cell has no met1 between its rails.
+``python3 -m kuslice.pin_access`` runs OpenROAD's pin access on every cell, beside
+latbit_1 in both row flips, with the kit's own vias (see the README).

@@ -15,8 +15,10 @@ ngspice. Every pfet of those netlists was renamed pfet_01v8_hvt, as the plan
 requires, and inv_1 and buf_4 were schematics at 0.42 um nfets and 0.79 um pfets,
 since they are not drawn yet. Its decks and layout scripts were run outside the
 project and are not kept here. Rows 23 to 26 come with the move of every pfet to
-pfet_01v8_hvt. Their failing cases were run on the drawn cells, as each row says. A row whose part is not built yet says so, and its
-part is held open by the row of ``signoff/pending`` that is named.
+pfet_01v8_hvt. Their failing cases were run on the drawn cells, as each row says.
+Rows 27 to 29 come with the 14-transistor redraw of latbit_1. A row whose part is
+not built yet says so, and its part is held open by the row of ``signoff/pending``
+that is named.
 
 .. list-table::
    :header-rows: 1
@@ -112,12 +114,14 @@ part is held open by the row of ``signoff/pending`` that is named.
        carry both crossings in the 2.38 um row, so the plan's five free met1 tracks
        over every cell do not hold for latbit_1.
      - medium
-     - GATE crosses under the store_b strip in poly and gate_b crosses over it in
-       a met1 jumper. The jumper leaves the tracks at y = 0.51 um and 1.87 um free
-       over the whole cell, which the macro floorplan must use for its word lines.
-       The offset gate contacts cost one site (9 sites against a goal of 8).
-     - LVS and DRC of latbit_1 in ``signoff run signoff/kuslice.toml``. The
-       word-line tracks are not covered yet (``rf16x8:*``).
+     - The 12-transistor layout crossed gate_b over the strip in a met1 jumper.
+       The 14-transistor redraw puts the write stage's clocked devices at the
+       supply end, so that its clock column stands next to the gate inverter and
+       one poly strap changes GATE and gate_b over. li1 and poly then carry every
+       crossing, and latbit_1 has no met1 between its rails.
+     - LVS, DRC and the LEF (no met1 OBS) of latbit_1 in ``signoff run
+       signoff/kuslice.toml``. The word-line tracks over the array are not
+       covered yet (``rf16x8:*``).
    * - 13
      - wgate_1 setup found by "the output is right and its delay grows by at most
        10%" accepts a runt GCLK pulse in a disabled cycle, because a disabled
@@ -139,12 +143,18 @@ part is held open by the row of ``signoff/pending`` that is named.
      - high
      - latbit_1 setup and the minimum GATE pulse width are measured and published
        with Q at its Liberty max_capacitance.
-     - Not covered yet (``kuslice:arcs:*``). The run
-       ``benches/review/latbit_1_setup_load.sp`` on the extracted latbit_1 (tt,
-       25 C) shows the case: the least D-to-GATE offset that still captures a
-       rising D is 74 ps at 1 fF of Q load, 138 ps at 10 fF, 341 ps at 30 fF and
-       661 ps at 60 fF. At 60 fF store_b is fully written when GATE falls, Q has
-       reached only 0.67 V, and the feedback writes store_b back.
+     - The published setup waits for the characteriser (``kuslice:arcs:*``).
+       The run ``benches/review/latbit_1_setup_load.sp`` on the extracted
+       12-transistor latbit_1 (tt, 25 C) showed the case: the least D-to-GATE
+       offset that still captures a rising D was 74 ps at 1 fF of Q load, 138 ps
+       at 10 fF, 341 ps at 30 fF and 661 ps at 60 fF. At 60 fF store_b was fully
+       written when GATE fell, Q had reached only 0.67 V, and the feedback wrote
+       store_b back. The same deck (``benches/review/run.sh latbit_1_setup_load``)
+       on the 14-transistor cell at commit e984de9 gives 76.9 ps at 1 fF, 75.6 ps
+       at 10 fF, 75.4 ps at 30 fF, 75.3 ps at 60 fF and 75.3 ps at 100 fF, so the
+       offset at 100 fF is within 2% of the one at 1 fF. At every load store_b
+       is still near 0.39 V when GATE closes on the last failing offset, and no
+       load writes the old value back. Row 27 holds this fault and its fix.
    * - 15
      - The write path has about 30 ps of race margin at ff_n40C_1v95 against its
        own 50 ps limit, and no stage of the planned data path adds delay.
@@ -213,10 +223,11 @@ part is held open by the row of ``signoff/pending`` that is named.
        flip together in MX rows, so flipping does not help.
      - medium
      - RWL_B takes the track at y = 0.51 um, which TE_B forces. The redrawn
-       latbit_1 must give GATE a crossing that a met1 drop from y = 1.87 um can
-       reach, or GCLK reaches GATE through a met2 stub, whose via1 pads fit at
-       both tracks as long as the met2 column misses the bitlines.
-     - Not covered yet: the latbit_1 redraw and its pin access run, and the
+       latbit_1 gives GATE clear crossings at (0.69, 1.53), (1.15, 1.53) and
+       (1.61, 1.53) um and holds no met1, so GCLK at y = 1.87 um drops to GATE in
+       met1. D lands at (1.61, 1.19), clear of both word lines.
+     - The crossings: the pin access table of ``doc/cells.rst`` and its test in
+       ``tests/test_lef.py``. The word lines themselves are not covered yet: the
        macro's DRC and LVS (``rf16x8:*``).
    * - 21
      - The pin access pad of the plan (0.26 um by 0.29 um) is no kit via. The
@@ -227,11 +238,14 @@ part is held open by the row of ``signoff/pending`` that is named.
        from a word line at y = 0.51 um or 1.87 um. Every drawn pin keeps at least
        one legal form at one crossing.
      - low
-     - The pin access check tries both kit forms at every crossing, requires one
-       that clears the cell's met1, and records which form the macro uses beside
-       its word-line tracks.
-     - Not covered yet (the pin access check of the LEF writer comes with the
-       latbit_1 redraw).
+     - The LEF writer's check keeps the plan's 0.26 um by 0.29 um pad, which
+       holds the tall kit form (0.23 um by 0.29 um), so a clear crossing always
+       takes the tall form. OpenROAD's pin access run places the kit's own vias.
+       The macro records which form it uses beside its word-line tracks.
+     - The LEF writer's refusal and its tests in ``tests/test_lef.py``, and
+       ``tests/test_pin_access.py`` (OpenROAD pin access of every drawn cell
+       beside latbit_1 in both flips). The macro's choice is not covered yet
+       (``rf16x8:*``).
    * - 22
      - The area budget no longer holds. A bit is 20 sites (21.90 um2, planned
        18.6 um2), the array 2803 um2 (planned 2380 um2), a row 84.64 um wide
@@ -290,3 +304,37 @@ part is held open by the row of ``signoff/pending`` that is named.
      - ``benches/pfet_threshold/run.py``, which runs at 1e-15 S and repeats
        nand3_1 at the default (the report "pfet threshold study", gmin). The Liberty
        leakage comes with the characteriser (``kuslice:liberty:*``).
+   * - 27
+     - The hold inverter of the 12-transistor latbit_1 read Q, the loaded output
+       pin. With hvt pfets, ``benches/review/run.sh latbit_1_setup_load`` on
+       that cell at commit 52b8af2 (tt, 25 C) gave a least capturing offset of
+       75.7 ps at 1 fF on Q, 157.9 ps at 10 fF, 412.2 ps at 30 fF, 816.6 ps at
+       60 fF and 1368.9 ps at 100 fF, and a heavy Q wrote the old value back.
+     - high
+     - 14 transistors: an internal inverter copies the stored value into the
+       hold inverter, and a separate inverter drives Q.
+     - LVS of latbit_1 in signoff, the planted fault that cuts the internal hold
+       node, and the same bench on the 14-transistor cell (row 14).
+   * - 28
+     - D of the 12-transistor latbit_1 had one track crossing, under its met1
+       jumper, so no mcon and met1 pad could land on it. ``python3 -m
+       kuslice.pin_access`` on the LEF of commit f7a3d27 stopped with ``[ERROR DRT-0073] No access point for
+       a22oi_1_r0_0_latbit_1/D (kuslice__latbit_1)``, and the pin-on-track test
+       had looked at li1 alone.
+     - high
+     - The LEF writer refuses a signal pin without a clear crossing for an mcon
+       and a 0.26 um by 0.29 um met1 pad, 0.14 um from every met1 shape of the
+       cell. The redrawn latbit_1 holds no met1, and its D lands at
+       (1.61, 1.19) um.
+     - ``tests/test_lef.py`` (one clear crossing, the same crossing covered,
+       met1 at 0.135 um and at 0.14 um from the pad, a pin without li1, every
+       drawn cell) and ``tests/test_pin_access.py`` (the library, and a LEF with
+       a blocked pin that must fail).
+   * - 29
+     - The 14-transistor latch does not fit 9 sites. As drawn, its diffusion
+       spans 4.28 um, and 9 sites leave 3.87 um between the diffusion edge
+       clearances.
+     - medium
+     - latbit_1 is 10 sites wide, its goal.
+     - drc, lef and abutment of latbit_1 in ``signoff run
+       signoff/kuslice.toml``.

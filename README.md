@@ -43,7 +43,7 @@ specification names is served here, so none is replaced.
 
 | cell | function | drawn width (sites) |
 |---|---|---|
-| kuslice__latbit_1 | transparent latch, Q follows D while GATE is high | 9 |
+| kuslice__latbit_1 | transparent latch, Q follows D while GATE is high | 10 |
 | kuslice__wgate_1 | write clock gate, GCLK = CLK and GATE latched while CLK is low | 13 |
 | kuslice__ebufn_2 | three-state read driver, Z = A while TE_B is low | 10 |
 | kuslice__a22oi_1 | Y = !((A1 & A2) \| (B1 & B2)) | 6 |
@@ -60,7 +60,7 @@ measurement behind this choice.
 
 inv_1, buf_4 and conb_1 have their CDL schematics and Verilog models in `cells/` but
 no layout yet. `doc/cells.rst` gives the ports, the widths against their goals and
-the met1 that latbit_1, wgate_1 and ebufn_2 hold inside the cell.
+the met1 that wgate_1 and ebufn_2 hold inside the cell.
 
 ## Repository
 
@@ -124,7 +124,7 @@ bug.
 | fault | patch | must fail |
 |---|---|---|
 | a22oi_1 with its A1 and B1 pin labels exchanged | `a22oi_1_pins_exchanged.patch` | lvs of a22oi_1 |
-| the latch feedback node of latbit_1 cut (the li1 run from Q to the hold inverter input) | `latbit_1_feedback_cut.patch` | lvs of latbit_1 |
+| the hold node of latbit_1 cut (the li1 run from the internal inverter's output to the hold inverter's input) | `latbit_1_feedback_cut.patch` | lvs of latbit_1 |
 
 ## Studies
 
