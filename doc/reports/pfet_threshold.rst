@@ -2,9 +2,9 @@ pfet threshold study
 ====================
 
 Every pfet in the kuslice cells is sky130_fd_pr__pfet_01v8_hvt, because with the
-standard-threshold pfet_01v8 a cell leaks 7.6 nW to 13.3 nW at 125 C, which is too
-much for a storage array. The high-threshold pfet cuts that leakage by a factor of 60
-to 270 at 125 C and slows a rising output by 17% to 38% at equal width, so the pfets
+standard-threshold pfet_01v8 a cell leaks 13 nW to 25 nW at 125 C, which is too
+much for a storage array. The high-threshold pfet cuts that leakage by a factor of 145
+to 270 at 125 C and slows a rising output by 15% to 36% at equal width, so the pfets
 are widened where the row leaves room. This report gives the measurement of both
 forms on the extracted layouts.
 
@@ -38,16 +38,17 @@ parasitics.
 
 The latbit_1 states are GATE high with D low and high, and GATE low with each value
 of D and of the stored bit. Its hold states start from a ``.nodeset`` on Q and on
-the storage node store_b. Without it, the operating point of the hvt form left Q at
-0.75 V in one hold state at -40 C and at 0.76 V in another at 25 C, and the runner
-refuses such a state instead of averaging it.
+the storage node store_b. Without it, the operating point of the hvt form of the
+earlier 12-transistor cell left Q at 0.75 V in one hold state at -40 C and at 0.76 V
+in another at 25 C, and the runner refuses such a state instead of averaging it.
 
 Study
 -----
 
 Leakage is given at tt in nW and delays at ss in ps. The rising arcs are A falling
 to Y rising for nand3_1 (B = C = 1) and D rising to Q rising for latbit_1 (GATE = 1).
-The falling arcs are the same inputs in the other sense.
+The falling arcs are the same inputs in the other sense. latbit_1 is the
+14-transistor cell.
 
 .. list-table::
    :header-rows: 1
@@ -68,23 +69,23 @@ The falling arcs are the same inputs in the other sense.
      - 0.00099
      - 0.00101
      - 0.0497
-     - 129.9
-     - 118.3
-     - 104.3
-     - 129.9
-     - 146.3
-     - 168.8
+     - 129.6
+     - 118.1
+     - 104.2
+     - 129.6
+     - 146.0
+     - 168.5
    * - nand3_1
      - standard
      - 0.00129
      - 0.126
      - 13.3
-     - 95.8
-     - 87.9
-     - 77.8
-     - 129.2
-     - 145.6
-     - 168.1
+     - 95.7
+     - 87.8
+     - 77.7
+     - 129.0
+     - 145.2
+     - 167.8
    * - nand3_1
      - ratio hvt/standard
      - 0.766
@@ -98,57 +99,52 @@ The falling arcs are the same inputs in the other sense.
      - 1.004
    * - latbit_1
      - hvt
-     - 0.00543
-     - 0.00562
-     - 0.124
-     - 282.0
-     - 291.3
-     - 299.9
-     - 385.3
-     - 390.6
-     - 390.0
+     - 0.00674
+     - 0.00697
+     - 0.174
+     - 204.9
+     - 209.8
+     - 216.6
+     - 420.9
+     - 418.6
+     - 407.3
    * - latbit_1
      - standard
-     - 0.00291
-     - 0.0324
-     - 7.57
-     - 235.4
-     - 237.8
-     - 241.2
-     - 317.6
-     - 311.3
-     - 301.4
+     - 0.00463
+     - 0.201
+     - 25.3
+     - 173.4
+     - 180.4
+     - 188.5
+     - 343.7
+     - 330.0
+     - 312.8
    * - latbit_1
      - ratio hvt/standard
-     - 1.87
-     - 0.173
-     - 0.0164
-     - 1.198
+     - 1.457
+     - 0.035
+     - 0.0069
+     - 1.182
+     - 1.163
+     - 1.149
      - 1.225
-     - 1.243
-     - 1.213
-     - 1.255
-     - 1.294
+     - 1.268
+     - 1.302
 
 The falling output of nand3_1 is driven by nfets alone and is unchanged within 0.5%.
-The falling Q of latbit_1 is 21% to 29% slower with hvt pfets, because D falling
-first raises store_b through the pfets of the write inverter before the output
+The falling Q of latbit_1 is 23% to 30% slower with hvt pfets, because D falling
+first raises store_b through the two pfets of the write inverter before the output
 inverter pulls Q down.
 
 The hvt pfet at ss is faster when hot, so the rising delay of the hvt form is largest
-at -40 C (129.9 ps for nand3_1 against 104.3 ps at 125 C). The ratio to the standard
-form stays between 1.34 and 1.36 at all three temperatures.
+at -40 C (129.6 ps for nand3_1 against 104.2 ps at 125 C). The ratio to the standard
+form stays between 1.34 and 1.36 for nand3_1 at all three temperatures.
 
 At -40 C both forms leak only a few pW, and latbit_1 leaks more with hvt pfets than
-with standard ones. In a separate operating point at tt, a single off pfet of 0.42 um
-drew 2.3 pA as pfet_01v8_hvt and 1.2 pA as pfet_01v8 at -40 C, and the hvt current
-hardly changed up to 25 C. The cold leakage of the hvt cells is therefore set by a
-current that barely depends on temperature.
-
-latbit_1 with standard pfets leaks 7.57 nW at 125 C here, where an earlier
-measurement with the same gmin gave 8.7 nW. Its GATE-high states draw about 10.3 nW
-and its hold states 5.1 nW to 9.2 nW, so the mean depends on the states that are
-averaged. The cause of the 13% difference was not traced.
+with standard ones. In a separate operating point at tt in the first run, a single
+off pfet of 0.42 um drew 2.3 pA as pfet_01v8_hvt and 1.2 pA as pfet_01v8 at -40 C,
+and the hvt current hardly changed up to 25 C. The cold leakage of the hvt cells is
+therefore set by a current that barely depends on temperature.
 
 Sizing
 ------
@@ -167,8 +163,8 @@ now drawn. ebufn_2 does not invert, so its output-rising arc is A rising.
      - ratio hvt/standard
    * - nand3_1
      - A falling to Y rising (B = C = 1)
-     - 104.3
-     - 77.8
+     - 104.2
+     - 77.7
      - 1.341
    * - a22oi_1
      - A1 falling to Y rising (A2 = 1, B1 = B2 = 0)
@@ -187,19 +183,21 @@ now drawn. ebufn_2 does not invert, so its output-rising arc is A rising.
      - 1.167
    * - latbit_1
      - D rising to Q rising (GATE = 1)
-     - 299.9
-     - 241.2
-     - 1.243
+     - 216.6
+     - 188.5
+     - 1.149
    * - latbit_1
      - GATE rising to Q rising (D = 1, stored 0)
-     - 278.1
-     - 217.3
-     - 1.280
+     - 220.0
+     - 191.8
+     - 1.147
 
-Every arc grows by more than 15% at equal width. The pull-up pfets of a22oi_1 and
-ebufn_2 and the GCLK pfet of wgate_1 were already 0.79 um, the most that the row
-holds, so they stay as drawn. nand3_1 was widened and latbit_1 was not, as described
-below and in the cell guide.
+The rise of nand3_1, a22oi_1, ebufn_2 and wgate_1 grows by more than 15% at equal
+width. The pull-up pfets of a22oi_1 and ebufn_2 and the GCLK pfet of wgate_1 were
+already 0.79 um, the most that the row holds, so they stay as drawn. nand3_1 was
+widened, as the next section shows. latbit_1 was redrawn with 14 transistors and an
+output inverter of its own (0.79 um pfet, 0.42 um nfet), and its rise is within 15%
+of its standard form.
 
 Widening
 --------
@@ -221,33 +219,47 @@ run, beside the hvt design at 0.79 um, from the run below.
      - 103.2
      - 90.4
    * - rise, pfet_01v8_hvt at 0.79 um (ps)
-     - 129.9
-     - 118.3
-     - 104.3
+     - 129.6
+     - 118.1
+     - 104.2
    * - rise ratio
-     - 1.142
-     - 1.146
-     - 1.154
+     - 1.140
+     - 1.144
+     - 1.153
    * - fall, pfet_01v8 at 0.64 um (ps)
      - 125.8
      - 141.5
      - 163.0
    * - fall, pfet_01v8_hvt at 0.79 um (ps)
-     - 129.9
-     - 146.3
-     - 168.8
+     - 129.6
+     - 146.0
+     - 168.5
 
-At the row's full 0.79 um, the rising delay at ss_125C_1v80 is still 15.4% above the
+At the row's full 0.79 um, the rising delay at ss_125C_1v80 is still 15.3% above the
 standard-threshold design, just over the 15% that the plan allows. The wider pfets
-also load Y with more drain, so the fall grows by 3% to 4%. At hvt and 0.64 um the
-rise ratio was 1.366.
+also load Y with more drain, so the fall grows by 3%. At hvt and 0.64 um the rise
+ratio was 1.366.
 
-latbit_1 keeps its 0.42 um pfets. Its pfets share one diffusion strip, and its two
-levels of poly contacts in the channel come within poly.2 of each other once the
-pfets are wider than 0.44 um (signoff's drc reported poly.2 from Magic and the kit
-deck at 0.46 um and 0.48 um). 0.44 um adds 5% of width, too little to bring a rise
-ratio of 1.24 near 1.15, so the cell is left at 0.42 um until its redraw with a
-separate output inverter.
+The first run also measured the 12-transistor latbit_1, whose pfets were all 0.42 um
+and whose Q inverter also fed the hold stage. The 14-transistor cell with hvt pfets
+rises faster from D than that cell did with standard-threshold pfets, and about as
+fast from GATE. Its fall is slower. The cause of the slower fall was not traced.
+
+.. list-table::
+   :header-rows: 1
+
+   * - latbit_1 at ss_125C_1v80, 5 fF
+     - 12 transistors, pfet_01v8 (ps)
+     - 14 transistors, pfet_01v8_hvt (ps)
+   * - D rising to Q rising
+     - 241.2
+     - 216.6
+   * - GATE rising to Q rising
+     - 217.3
+     - 220.0
+   * - D falling to Q falling
+     - 301.4
+     - 407.3
 
 Hand check of the leakage
 -------------------------
@@ -314,14 +326,15 @@ At the default, the cell reports 7.5 times its leakage at 25 C.
 The run
 -------
 
-The figures come from this command, run from the repository root at commit 1b33ffc
+The figures come from this command, run from the repository root at commit aa2582e
 on 2026-12-20, after drawing the cells with ``python3 -m kuslice.build --out build``
-and extracting the five cells with ``signoff extract``:
+and extracting the five cells with ``signoff extract`` (``make pfet-study`` does all
+three):
 
 .. code-block:: sh
 
    python3 benches/pfet_threshold/run.py --out build/pfet_threshold
 
-It ran 19 ngspice decks, three at a time on one thread each, in 66 s. The figures of
-the standard-threshold design at 0.64 um in the widening table come from the first
-run of the same command at commit 45fe54a.
+It ran 19 ngspice decks, three at a time on one thread each, in 74 s. The figures of
+the standard-threshold nand3_1 at 0.64 um and of the 12-transistor latbit_1 come from
+the first run of the same command at commit 45fe54a.
