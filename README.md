@@ -30,7 +30,9 @@ tools below are on the machine and then calls `make test`.
 |---|---|
 | `signoff` | the project's sign-off, configured in `signoff/kuslice.toml` |
 | Magic, Netgen, KLayout | round trip, extraction, DRC and LVS (through `signoff`) |
-| ngspice, OpenROAD | characterisation and the routed block (through `signoff`) |
+| ngspice, OpenROAD | characterisation and the routed block (through `signoff`), and the pin access run |
+| OpenROAD-flow-scripts under `$FLOW_HOME` | the sky130hd track definitions of the pin access run |
+| Icarus Verilog | compiling the cell models in the tests |
 | Python 3.11 with the `klayout` module | the package itself |
 | sky130A under `$PDK_ROOT` | the Magic tech file, the KLayout deck and the models |
 
