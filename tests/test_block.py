@@ -16,7 +16,10 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "block"
 NETLIST = ROOT / "flow" / "block" / "block.v"
 VECTORS = CASES / "vectors.txt"
-FAULT = ROOT / "tests" / "faults" / "block_wrong_connection.patch"
+FAULTS = {
+    "block_wrong_connection.patch": r"^MISMATCH cycle \d+ (before edge|after edge|late high) RA 2: ",
+    "block_data_in_clock.patch": r"^MISMATCH cycle \d+ (before edge|after edge|late high) RA \d: ",
+}
 LINE = re.compile(r"([0-9a-fA-F]+) ([0-9a-fA-F]+) ([0-9a-fA-F]+) ([0-9a-fA-F]+)")
 
 
@@ -25,7 +28,7 @@ class VectorError(ValueError):
 
 
 def expected_compares(path):
-    """Compares that the testbench must make: one after every edge, one before it once the word was written."""
+    """Compares that the testbench must make: two after every edge, one before it once the word was written."""
     written = set()
     compares = 0
     for number, raw in enumerate(Path(path).read_text().splitlines(), 1):
@@ -44,7 +47,7 @@ def expected_compares(path):
             written.add(address)
         if read not in written:
             raise VectorError(f"{path}:{number}: RA {read} reads a word that no earlier cycle wrote")
-        compares += 1
+        compares += 2
     return compares
 
 
@@ -148,12 +151,14 @@ def test_comparison_passes(tmp_path):
     assert passed(result) == expected, f"expected PASS with {expected} compares"
 
 
-def test_planted_fault_fails(tmp_path):
+@pytest.mark.parametrize("name", sorted(FAULTS))
+def test_planted_fault_fails(tmp_path, name):
+    fault = ROOT / "tests" / "faults" / name
     copy = tmp_path / "copy"
     (copy / "flow" / "block").mkdir(parents=True)
     shutil.copy(NETLIST, copy / "flow" / "block" / "block.v")
-    print(f"applying {FAULT.name}", flush=True)
-    applied = subprocess.run(["patch", "-p1", "--batch", "-d", str(copy), "-i", str(FAULT)], capture_output=True,
+    print(f"applying {fault.name}", flush=True)
+    applied = subprocess.run(["patch", "-p1", "--batch", "-d", str(copy), "-i", str(fault)], capture_output=True,
                              text=True, timeout=60)
     assert applied.returncode == 0, applied.stdout + applied.stderr
     assert (copy / "flow" / "block" / "block.v").read_text() != NETLIST.read_text()
@@ -161,7 +166,8 @@ def test_planted_fault_fails(tmp_path):
     result = run_comparison(copy / "flow" / "block" / "block.v", VECTORS, tmp_path)
     assert result.returncode != 0
     assert passed(result) is None
-    assert re.search(r"^MISMATCH cycle \d+ (before|after) edge RA 2: ", result.stdout, re.M)
+    print("\n".join(result.stdout.splitlines()[-3:]))
+    assert re.search(FAULTS[name], result.stdout, re.M)
     assert re.search(r"^FAIL \d+ mismatches in \d+ compares", result.stdout, re.M)
 
 

@@ -94,7 +94,18 @@ module tb_block;
                 refuse($sformatf("RA %0d reads a word that no earlier cycle wrote", ra));
             compare("after edge");
 
-            #3;
+            // Invert WE, WA and WD while CLK is high, where the data-in latches and the
+            // clock gates must hold, and restore them before the falling edge
+            we = ~we;
+            wa = ~wa;
+            wd = ~wd;
+            #2;
+            compare("late high");
+            we = we_field[0];
+            wa = wa_field[1:0];
+            wd = wd_field[3:0];
+
+            #1;
             cycle = cycle + 1;
             if (cycle % 50 == 0)
                 $display("cycle %0d: %0d compares, %0d mismatches", cycle, compares, mismatches);
