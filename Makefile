@@ -4,7 +4,7 @@ PYTHON ?= python3
 BUILD := build
 INSTALLED := $(BUILD)/.installed
 
-.PHONY: all install cells views rules test pytest signoff pfet-study clean
+.PHONY: all install cells views rules test pytest block signoff pfet-study clean
 
 all: cells
 
@@ -35,13 +35,17 @@ pfet-study: cells
 	done
 	$(PYTHON) benches/pfet_threshold/run.py --out $(BUILD)/pfet_threshold
 
+# Place and route the block of the central cells, stream its GDS and draw it
+block: cells
+	$(PYTHON) -m kuslice.route --out $(BUILD)/block
+
 pytest: cells
 	$(PYTHON) -m pytest -q
 
 signoff: cells
 	signoff run signoff/kuslice.toml
 
-test: pytest signoff
+test: pytest block signoff
 
 clean:
 	rm -rf $(BUILD)

@@ -10,7 +10,7 @@ TECH = "sky130A"
 ORDER = [
     "nwell", "pwell", "ndiff", "pdiff", "nsubdiff", "psubdiff", "nmos", "pmos", "scnmos", "scpmos",
     "scpmoshvt", "ndiffc", "pdiffc", "nsubdiffcont", "psubdiffcont", "poly", "polycont", "locali", "viali",
-    "metal1", "via1", "metal2", "via2", "metal3", "via3", "metal4",
+    "metal1", "via1", "metal2", "via2", "metal3", "via3", "metal4", "via4", "metal5",
 ]
 
 DIFFUSION_TYPES = {"ndiff": ("scnmos", "nmos"), "pdiff": ("scpmos", "pmos")}
