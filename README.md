@@ -68,12 +68,13 @@ the met1 that wgate_1 and ebufn_2 hold inside the cell.
 
 | folder | contents |
 |---|---|
-| `kuslice/` | geometry core, GDS, `.mag`, LEF and interface Liberty writers, row template, round trip, rule table reader, pin agreement check |
+| `kuslice/` | geometry core, GDS, `.mag`, LEF and interface Liberty writers, row template, round trip, rule table reader, pin agreement check, pin access run, block netlist and routed block flow |
 | `kuslice/cells/` | one generator for each drawn cell |
 | `data/` | the layer map, the rule table read from the sky130A Magic tech file, and the port table (`cells.toml`) |
 | `cells/` | CDL schematics and Verilog models, written by hand |
 | `views/` | the committed LEF and Liberty (`make views` rewrites them from a fresh build) |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `flow/block/` | the block netlist (generated) and its OpenROAD script |
 | `benches/` | ngspice decks and their runners: the design review benches and the pfet threshold study |
 | `tests/` | pytest suites, with inputs written here in `tests/cases/` and planted faults in `tests/faults/` |
 | `doc/` | the cell guide, the design review table and the reports |
@@ -115,6 +116,33 @@ and the sky130hd track definitions from `$FLOW_HOME`. It prints the access point
 each cell and pin, and exits with 1 on any DRT-0073, any other OpenROAD error or a
 pin without an access point. `tests/test_pin_access.py` runs it on the library and on
 a LEF with a blocked pin.
+
+## Routed block
+
+`make block` places and routes a 4-word by 4-bit slice of the register file with
+OpenROAD and writes `build/block/block.odb`, `block.def`, `block.gds` (streamed by
+KLayout from the DEF with the cells' own GDS), `block.png` (a picture of the
+placement) and `route.log`. The netlist `flow/block/block.v` is written by
+`python3 -m kuslice.block` and is committed. It holds four data-in latches, the
+write decode and four wgate_1, 16 latbit_1 with an ebufn_2 each on the read bitlines
+of two banks, and a22oi_1 merging the banks. Inverters are nand3_1 cells with their
+inputs tied, because inv_1 is not drawn yet.
+
+`flow/block/route.tcl` reads the sky130_fd_sc_hd technology LEF and
+`views/kuslice.lef`, makes a floorplan on kuslice_site rows with the sky130hd tracks,
+places tap_1 at most 14 um apart and the pins on met2 and met3, builds a power grid
+of met1 rails and met4 stripes, places, fills with fill_1 and fill_2, and routes on
+met1 to met4. It prints a line for each step. It leaves out timing repair and the
+clock tree, because the library has no timing Liberty, no buffer and no tie cell
+yet, and the write clocks are gated by wgate_1 cells. `python3 -m kuslice.route` runs
+the script and fails on any OpenROAD error, on a violation left by the detailed
+router, and on a DEF layer that the GDS layer map leaves out.
+
+`make test` runs `make block` before sign-off, whose routed check runs DRC (the kit's
+KLayout deck and Magic) and LVS on the block. `tests/test_block.py` runs the netlist
+in Icarus with the cells' Verilog models against a behavioural register file on the
+vectors in `tests/cases/block/` (seed 4417), and checks that two planted wrong
+connections in `tests/faults/` make the comparison fail.
 
 ## Planted faults
 
