@@ -330,8 +330,8 @@ that is named.
        met1 at 0.135 um and at 0.14 um from the pad, a pin without li1, every
        drawn cell) and ``tests/test_pin_access.py`` (the library, and a LEF with
        a blocked pin that must fail). The routed block (``make block``) reaches
-       every pin of its 63 logic cells, five of them latbit_1 in each of four
-       words and the data-in latches, with no DRT-0073 and no violation left.
+       every pin of its 63 logic cells, 20 of them latbit_1, with no DRT-0073
+       and no violation left.
    * - 29
      - The 14-transistor latch does not fit 9 sites. As drawn, its diffusion
        spans 4.28 um, and 9 sites leave 3.87 um between the diffusion edge
