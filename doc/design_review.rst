@@ -149,12 +149,15 @@ that is named.
        offset that still captures a rising D was 74 ps at 1 fF of Q load, 138 ps
        at 10 fF, 341 ps at 30 fF and 661 ps at 60 fF. At 60 fF store_b was fully
        written when GATE fell, Q had reached only 0.67 V, and the feedback wrote
-       store_b back. The same deck (``benches/review/run.sh latbit_1_setup_load``)
-       on the 14-transistor cell at commit e984de9 gives 76.9 ps at 1 fF, 75.6 ps
-       at 10 fF, 75.4 ps at 30 fF, 75.3 ps at 60 fF and 75.3 ps at 100 fF, so the
-       offset at 100 fF is within 2% of the one at 1 fF. At every load store_b
-       is still near 0.39 V when GATE closes on the last failing offset, and no
-       load writes the old value back. Row 27 holds this fault and its fix.
+       store_b back. The same deck (``benches/review/run.sh latbit_1_setup_load``),
+       which now steps D both ways, gives on the 14-transistor cell at commit
+       RUNCOMMIT 76.9 ps at 1 fF, 75.6 ps at 10 fF, 75.4 ps at 30 fF, 75.3 ps at
+       60 fF and 75.3 ps at 100 fF for a rising D, and 162.3, 159.6, 158.9,
+       158.7 and 158.6 ps for a falling D. The offset at 100 fF is within 3% of
+       the one at 1 fF for both. At every load store_b is still near 0.39 V
+       (rising D) or 0.71 V (falling D) when GATE closes on the last failing
+       offset, and no load writes the old value back. Row 27 holds this fault
+       and its fix.
    * - 15
      - The write path has about 30 ps of race margin at ff_n40C_1v95 against its
        own 50 ps limit, and no stage of the planned data path adds delay.

@@ -19,48 +19,59 @@ let settle = 5n
 let early = -100p
 let late = 1.5n
 
-foreach load 1f 10f 30f 60f 100f
-  alter cload = $load
+foreach rising 1 0
+  * D rises or falls at t0, and Q must end at the new value
+  if $rising eq 1
+    set sense = rise
+    alter @vd[pulse] = [ 0 1.8 0.5n 50p 50p 20n 40n ]
+    let new = 1.8
+  else
+    set sense = fall
+    alter @vd[pulse] = [ 1.8 0 0.5n 50p 50p 20n 40n ]
+    let new = 0
+  end
 
-  * bisect delta until Q ends high 5 ns after GATE falls
-  let lo = early
-  let hi = late
-  while hi - lo gt 0.1p
-    let delta = (lo + hi) / 2
-    let fall = t0 + delta
-    let stop = fall + 25p + settle
+  foreach load 1f 10f 30f 60f 100f
+    alter cload = $load
+
+    * bisect delta until Q ends at the new value 5 ns after GATE falls
+    let lo = early
+    let hi = late
+    while hi - lo gt 0.1p
+      let delta = (lo + hi) / 2
+      let fall = t0 + delta
+      let stop = fall + 25p + settle
+      let finish = stop + 10p
+      alter @vgate[pulse] = [ 1.8 0 $&fall 50p 50p 20n 40n ]
+      tran 1p $&finish
+      meas tran qend find v(q) at=$&stop
+      if abs(qend - new) lt 0.9
+        let hi = delta
+      else
+        let lo = delta
+      end
+      destroy all
+    end
+
+    * rerun the last failing delta and sample store_b as GATE closes
+    let fall = t0 + lo
+    let close = fall + 25p
+    let stop = close + settle
     let finish = stop + 10p
     alter @vgate[pulse] = [ 1.8 0 $&fall 50p 50p 20n 40n ]
     tran 1p $&finish
-    meas tran qend find v(q) at=$&stop
-    if qend gt 0.9
-      let hi = delta
-    else
-      let lo = delta
-    end
+    meas tran store_b_close find v(xdut.store_b) at=$&close
+    meas tran q_close find v(q) at=$&close
+    meas tran store_b_end find v(xdut.store_b) at=$&stop
+    meas tran q_end find v(q) at=$&stop
+    let setup = hi * 1e12
+    echo "setup_{$sense}_ps_$load = $&setup"
+    echo "store_b_close_v_{$sense}_$load = $&store_b_close"
+    echo "q_close_v_{$sense}_$load = $&q_close"
+    echo "store_b_end_v_{$sense}_$load = $&store_b_end"
+    echo "q_end_v_{$sense}_$load = $&q_end"
     destroy all
   end
-
-  * rerun the last failing delta and sample store_b as GATE closes
-  let fall = t0 + lo
-  let close = fall + 25p
-  let stop = close + settle
-  let finish = stop + 10p
-  alter @vgate[pulse] = [ 1.8 0 $&fall 50p 50p 20n 40n ]
-  tran 1p $&finish
-  meas tran store_b_close find v(xdut.store_b) at=$&close
-  meas tran q_close find v(q) at=$&close
-  meas tran store_b_low min v(xdut.store_b) from=$&t0 to=$&close
-  meas tran store_b_end find v(xdut.store_b) at=$&stop
-  meas tran q_end find v(q) at=$&stop
-  let setup = hi * 1e12
-  echo "setup_ps_$load = $&setup"
-  echo "store_b_min_v_$load = $&store_b_low"
-  echo "store_b_close_v_$load = $&store_b_close"
-  echo "q_close_v_$load = $&q_close"
-  echo "store_b_end_v_$load = $&store_b_end"
-  echo "q_end_v_$load = $&q_end"
-  destroy all
 end
 .endc
 .end

@@ -7,4 +7,4 @@ runs both, or the ones you name, in `build/review/`, and prints their figures.
 | deck | cell | figures |
 |---|---|---|
 | `wgate_1_runt.sp` | wgate_1 schematic | GATE-to-CLK offset at which GCLK ends low, and at which its peak stays below 0.18 V |
-| `latbit_1_setup_load.sp` | latbit_1 from `signoff extract` | least D-to-GATE offset that captures a rising D, at Q loads of 1, 10, 30, 60 and 100 fF |
+| `latbit_1_setup_load.sp` | latbit_1 from `signoff extract` | least D-to-GATE offset that captures a rising and a falling D, at Q loads of 1, 10, 30, 60 and 100 fF |
