@@ -16,9 +16,14 @@ requires, and inv_1 and buf_4 were schematics at 0.42 um nfets and 0.79 um pfets
 since they are not drawn yet. Its decks and layout scripts were run outside the
 project and are not kept here. Rows 23 to 26 come with the move of every pfet to
 pfet_01v8_hvt. Their failing cases were run on the drawn cells, as each row says.
-Rows 27 to 29 come with the 14-transistor redraw of latbit_1. A row whose part is
-not built yet says so, and its part is held open by the row of ``signoff/pending``
-that is named.
+Rows 27 to 29 come with the 14-transistor redraw of latbit_1. Rows 30 to 35 come
+from a review of that redraw by a reviewer who had no part in it. It ran ngspice
+with the kit's models on the extracted cells at tt, ss and ff (and fs and 1.62 V
+where noted), with 20% to 80% slews of 50 ps unless a row says otherwise, and a
+word line of wgate_1 driving 8 latbit_1 GATE pins and 15 fF of met1. Its decks
+were run outside the project and are not kept here. A row whose part is not built
+yet says so, and its part is held open by the row of ``signoff/pending`` that is
+named.
 
 .. list-table::
    :header-rows: 1
@@ -151,7 +156,7 @@ that is named.
        written when GATE fell, Q had reached only 0.67 V, and the feedback wrote
        store_b back. The same deck (``benches/review/run.sh latbit_1_setup_load``),
        which now steps D both ways, gives on the 14-transistor cell at commit
-       RUNCOMMIT 76.9 ps at 1 fF, 75.6 ps at 10 fF, 75.4 ps at 30 fF, 75.3 ps at
+       29a24b9 76.9 ps at 1 fF, 75.6 ps at 10 fF, 75.4 ps at 30 fF, 75.3 ps at
        60 fF and 75.3 ps at 100 fF for a rising D, and 162.3, 159.6, 158.9,
        158.7 and 158.6 ps for a falling D. The offset at 100 fF is within 3% of
        the one at 1 fF for both. At every load store_b is still near 0.39 V
@@ -343,3 +348,72 @@ that is named.
      - latbit_1 is 10 sites wide, its goal.
      - drc, lef and abutment of latbit_1 in ``signoff run
        signoff/kuslice.toml``.
+   * - 30
+     - store_b of latbit_1 rises slowly: it charges through the two series
+       0.42 um hvt write pfets and carries the gate of the 0.79 um output pfet.
+       At ss_n40C_1v80 with 1 fF on Q, D to Q takes 143 ps rising and 351 ps
+       falling, GATE to Q 144 ps and 404 ps, and store_b's rising slew is
+       345 ps against 56 ps falling. The setup for a falling D (265 ps with a
+       10% push-out at 100 fF) and the least GATE pulse for a falling Q
+       (331 ps) are about twice the rising ones.
+     - medium
+     - Not fixed yet. Widening both write pfets to 0.79 um on an edited copy of
+       the netlist gave 224 ps for the D to Q fall and 218 ps for the least
+       pulse, at 11% more leakage; it also speeds the data-in latch, so the
+       write-race bench must run again after it.
+     - The setup bench now steps D both ways (row 14). The published setup
+       and pulse width for both D senses wait for the sequential arcs
+       (``kuslice:arcs:*``).
+   * - 31
+     - A word line rises slowly. GCLK of wgate_1 driving 8 GATE pins (2.8 fF to
+       3.0 fF each) and 15 fF of met1 has a 748 ps rising slew at
+       ss_n40C_1v80 (284 ps falling), and CLK to the far GATE takes 589 ps
+       rising. The far bit is written only if CLK stays high for 725 ps at
+       ss -40 C (592 ps at ss 125 C), 2.2 times the cell's own least pulse.
+     - medium
+     - Drive GCLK harder: a larger output stage in wgate_1 or a buffer per word
+       line. Doubling the output inverter on an edited copy of the netlist gave
+       a 388 ps rising slew and a 412 ps least CLK pulse.
+     - Not covered yet: the macro's least CLK pulse on a path netlist that keeps
+       the whole word line (``rf16x8:*``).
+   * - 32
+     - A slow GATE edge samples the two D senses far apart. The gate inverter
+       switches at 0.76 V to 0.84 V, so gate_b turns the write pfets off late.
+       With a 1.5 ns GATE slew a falling D must stay 231 ps after GATE's 50%
+       point at ff_n40C_1v95 and 331 ps at ss_n40C_1v80, while a rising D must
+       lead by 411 ps at ss -40 C.
+     - low
+     - None for the macro, where the far bit's hold on the real word line is
+       -45 ps to -171 ps from its own GATE. The setup and hold tables must reach
+       the 1.5 ns GATE slew for both D senses.
+     - Not covered yet (``kuslice:arcs:*``).
+   * - 33
+     - The 14-transistor latbit_1 leaks 0.174 nW at tt 125 C (mean of its 6
+       states, gmin 1e-15 S), 41% more than the 12-transistor cell's 0.124 nW,
+       which the plan's leakage figures still use.
+     - low
+     - None: the two added inverters are the purpose of the redraw. Macro
+       leakage estimates take 0.174 nW per bit.
+     - The report "pfet threshold study", and the Liberty leakage of latbit_1
+       (``kuslice:liberty:*``).
+   * - 34
+     - D toggling while GATE is low drives the floating write nodes beyond the
+       rails through the D devices next to store_b: write_p reaches 2.46 V at
+       ff_n40C_1v95 and write_n -0.34 V at ss 125 C, and store_b moves by up to
+       136 mV (7% of the supply, ff 125 C). store_b never comes near 50%.
+     - low
+     - None needed. Moving the clocked devices next to store_b cut the kick
+       below 0.5% on an edited copy but slowed the D to Q fall from 351 ps to
+       409 ps.
+     - Not covered by a project bench.
+   * - 35
+     - The write-race reference of row 19 is pessimistic. It takes the far
+       latch's gate_b 50% point, 377 ps after CLK at ff_n40C_1v95, while the
+       latch's own bisected hold on the drawn word line is 210 ps (D rising) and
+       215 ps (D falling) after CLK. Against row 19's data-path delays the
+       margin would be +107 ps and +164 ps, not -57 ps and +3 ps, so the planned
+       delay chain may be about 160 ps longer than needed.
+     - low
+     - The write-race margin is data arrival minus the far latch's bisected hold
+       on the real word line.
+     - Not covered yet (the write-race bench of ``rf16x8:*``).
