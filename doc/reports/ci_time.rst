@@ -16,6 +16,8 @@ on.
      - 8 cores, ce15df8 (s)
      - 2 cores, ce15df8 (s)
      - 2 cores, 22198b5 (s)
+     - 2 cores, d9e1060 (s)
+     - 2 cores, ebb1f95 (s)
    * - install-debian
      - 13
      - 5
@@ -23,7 +25,11 @@ on.
      - 13
      - 5
      - 4
+     - 5
+     - 7
    * - check-tools
+     - 0
+     - 0
      - 0
      - 0
      - 0
@@ -37,13 +43,17 @@ on.
      - 8
      - 9
      - 10
-   * - test (draw, pytest, signoff run)
+     - 8
+     - 15
+   * - test (draw, pytest, block, signoff run)
      - 28
      - 33
      - 30
      - 46
      - 66
      - 58
+     - 87
+     - 141
    * - total
      - 50
      - 49
@@ -51,6 +61,8 @@ on.
      - 67
      - 80
      - 72
+     - 100
+     - 163
 
 At a638082 the test stage draws the five drawn cells, runs 90 pytest cases (14 s,
 most of it the Magic round trip) and runs ``signoff run signoff/kuslice.toml``
@@ -61,3 +73,10 @@ ngspice, so it may be a few seconds slow. At 22198b5, with hvt pfets in every
 cell, it runs 175 pytest cases (22 s on two cores), 30 of them for the pfet
 threshold study's runner on saved ngspice output. Characterisation, the routed block and
 the macro are not built yet, so their stages are not in these figures.
+
+From d9e1060 on, ``make test`` also places and routes the block (``make block``)
+before sign-off, and sign-off runs DRC and LVS on it. On two cores ``make block``
+took 12 s alone at d9e1060 (9 s of it OpenROAD and the GDS stream), and the test
+stage ran 235 pytest cases in 31 s. The run at ebb1f95 shared the machine with a
+characterisation job that kept four ngspice processes busy, so its figures are
+slow: pytest took 50 s and the block 24 s.
