@@ -4,7 +4,11 @@ PYTHON ?= python3
 BUILD := build
 INSTALLED := $(BUILD)/.installed
 
-.PHONY: all install cells views rules test pytest block signoff pfet-study clean
+CHARACTERISED := kuslice__nand3_1 kuslice__a22oi_1 kuslice__ebufn_2
+# ngspice processes at a time (default: nproc)
+JOBS ?=
+
+.PHONY: all install cells extract lib views rules test pytest block signoff pfet-study clean
 
 all: cells
 
@@ -18,12 +22,20 @@ $(INSTALLED): pyproject.toml
 
 cells: $(INSTALLED)
 	$(PYTHON) -m kuslice.build --out $(BUILD)
-	$(PYTHON) -m kuslice.liberty --lef $(BUILD)/lef/kuslice.lef --out $(BUILD)/lib
 
-# Copy the rebuilt views over the committed ones
-views: cells
+extract: cells
+	signoff extract signoff/kuslice.toml $(CHARACTERISED)
+
+# Characterise at every corner and write the Liberty
+lib: extract
+	$(PYTHON) -m kuslice.characterise $(CHARACTERISED) --out $(BUILD)/char $(if $(JOBS),--jobs $(JOBS))
+	$(PYTHON) -m kuslice.liberty --lef $(BUILD)/lef/kuslice.lef --char $(BUILD)/char --out $(BUILD)/lib
+
+# Copy the rebuilt views over the committed ones and write the specify delays
+views: lib
 	cp $(BUILD)/lef/kuslice.lef views/kuslice.lef
 	cp $(BUILD)/lib/kuslice__*.lib views/
+	$(PYTHON) -m kuslice.specify --liberty views/kuslice__tt_025C_1v80.lib
 
 rules: $(INSTALLED)
 	$(PYTHON) -m kuslice.rules --out data/rules.toml
@@ -39,10 +51,10 @@ pfet-study: cells
 block: cells
 	$(PYTHON) -m kuslice.route --out $(BUILD)/block
 
-pytest: cells
+pytest: extract
 	$(PYTHON) -m pytest -q
 
-signoff: cells
+signoff: lib
 	signoff run signoff/kuslice.toml
 
 test: pytest block signoff

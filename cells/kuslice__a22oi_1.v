@@ -20,12 +20,13 @@ module kuslice__a22oi_1 (
 
     assign Y = ~((A1 & A2) | (B1 & B2));
 
-    // Zero delays until make views writes them from the typical Liberty
+    // make views writes these delays from views/kuslice__tt_025C_1v80.lib,
+    // each the table entry at input slew 0.05313 ns and the fourth load
     specify
-        (A1 => Y) = (0:0:0, 0:0:0);
-        (A2 => Y) = (0:0:0, 0:0:0);
-        (B1 => Y) = (0:0:0, 0:0:0);
-        (B2 => Y) = (0:0:0, 0:0:0);
+        (A1 => Y) = (0.180, 0.096);
+        (A2 => Y) = (0.196, 0.099);
+        (B1 => Y) = (0.144, 0.071);
+        (B2 => Y) = (0.162, 0.075);
     endspecify
 
 endmodule

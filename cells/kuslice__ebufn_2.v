@@ -18,10 +18,12 @@ module kuslice__ebufn_2 (
 
     assign Z = TE_B ? 1'bz : A;
 
-    // Zero delays until make views writes them from the typical Liberty
+    // make views writes these delays from views/kuslice__tt_025C_1v80.lib,
+    // each the table entry at input slew 0.05313 ns and the fourth load
+    // (for three-state disable, whose table has no load, the entry at that slew)
     specify
-        (A => Z) = (0:0:0, 0:0:0);
-        (TE_B => Z) = (0:0:0, 0:0:0);
+        (A => Z) = (0.202, 0.236);
+        (TE_B => Z) = (0.108, 0.155, 0.046, 0.108, 0.003, 0.155);
     endspecify
 
 endmodule

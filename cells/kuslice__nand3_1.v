@@ -19,11 +19,12 @@ module kuslice__nand3_1 (
 
     assign Y = ~(A & B & C);
 
-    // Zero delays until make views writes them from the typical Liberty
+    // make views writes these delays from views/kuslice__tt_025C_1v80.lib,
+    // each the table entry at input slew 0.05313 ns and the fourth load
     specify
-        (A => Y) = (0:0:0, 0:0:0);
-        (B => Y) = (0:0:0, 0:0:0);
-        (C => Y) = (0:0:0, 0:0:0);
+        (A => Y) = (0.100, 0.118);
+        (B => Y) = (0.107, 0.126);
+        (C => Y) = (0.113, 0.128);
     endspecify
 
 endmodule

@@ -1,10 +1,12 @@
 # Interface Liberty writer
 
 import argparse
+import json
 import sys
 import tomllib
 from pathlib import Path
 
+from .characterise import GMIN
 from .pins import read_lef
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -23,6 +25,9 @@ PG_PINS = {
     "VPWR": ['pg_type : "primary_power"', 'voltage_name : "VPWR"'],
 }
 BIAS = {"VGND": "VNB", "VPWR": "VPB"}
+DELAY_TEMPLATE = "delay_7x7"
+DISABLE_TEMPLATE = "delay_7"
+ENERGY_TEMPLATE = "energy_7x7"
 
 
 class PortTableError(ValueError):
@@ -63,12 +68,14 @@ def _number(value):
     return f"{value:.6f}".rstrip("0").rstrip(".") if value != int(value) else f"{int(value)}"
 
 
-def cell_text(name, row, area, drawn):
+def cell_text(name, row, area, drawn, result=None):
     supplies = row.get("supplies", SUPPLIES)
     lines = [f'    cell ("{name}") {{']
     if not drawn:
         lines.append(f"        /* not drawn yet: area of the planned {row['sites']} sites */")
     lines.append(f"        area : {area:.4f};")
+    if result:
+        lines.extend(leakage_text(row, result))
     if "clock_gate" in row:
         lines.append('        clock_gating_integrated_cell : "latch_posedge";')
 
@@ -110,6 +117,9 @@ def cell_text(name, row, area, drawn):
     for pin in row["inputs"]:
         lines.append(f'        pin ("{pin}") {{')
         lines.append('            direction : "input";')
+        if result:
+            lines.extend(capacitance_text(result["pins"][pin]))
+            lines.append(f"            max_transition : {_number(result['slews'][-1] * 1e9)};")
         if pin in clocks:
             lines.append('            clock : "true";')
         if "clock_gate" in row and pin == row["clock_gate"]["clock"]:
@@ -132,22 +142,157 @@ def cell_text(name, row, area, drawn):
         if pin in row.get("three_state", {}):
             lines.append(f'            three_state : "{row["three_state"][pin]}";')
         lines.extend(f"            {attribute};" for attribute in related)
+        if result:
+            lines.extend(output_text(pin, result))
         lines.append("        }")
     lines.append("    }")
     return lines
 
 
-def library_text(corner, table, sizes):
-    name = corner["name"]
-    vdd = corner["vdd"]
+# Characterised entries
+
+
+def _values(numbers, scale):
+    return ", ".join(f"{value * scale:.6g}" for value in numbers)
+
+
+def table_text(kind, template, slews, loads, values, scale, indent):
+    lines = [f'{indent}{kind} ("{template}") {{', f'{indent}    index_1 ("{_values(slews, 1e9)}");']
+    if loads is None:
+        lines.append(f'{indent}    values ("{_values(values, scale)}");')
+    else:
+        lines.append(f'{indent}    index_2 ("{_values(loads, 1e12)}");')
+        rows = [f'"{_values(row, scale)}"' for row in values]
+        lines.append(f"{indent}    values (" + f", \\\n{indent}        ".join(rows) + ");")
+    lines.append(f"{indent}}}")
+    return lines
+
+
+def when_text(levels):
+    return "&".join(pin if level else f"!{pin}" for pin, level in levels.items())
+
+
+def leakage_text(row, result):
+    states = result["leakage"]
+    mean = sum(state["power"] for state in states) / len(states)
+    lines = [f"        cell_leakage_power : {mean * 1e9:.6g};"]
+    for state in states:
+        lines += ["        leakage_power () {", f'            when : "{when_text(state["levels"])}";',
+                  f"            value : {state['power'] * 1e9:.6g};", "        }"]
+    return lines
+
+
+def capacitance_text(figures):
+    rise, fall = figures["rise_capacitance"], figures["fall_capacitance"]
+    return [f"            capacitance : {(rise + fall) / 2 * 1e12:.6g};",
+            f"            rise_capacitance : {rise * 1e12:.6g};",
+            f"            fall_capacitance : {fall * 1e12:.6g};"]
+
+
+def output_text(pin, result):
+    output = result["outputs"][pin]
+    slews, loads = result["slews"], output["loads"]
+    lines = []
+    if pin in result["pins"]:
+        lines.extend(capacitance_text(result["pins"][pin]))
+    lines.append(f"            max_capacitance : {output['max_capacitance'] * 1e12:.6g};")
+    lines.append(f"            max_transition : {_number(slews[-1] * 1e9)};")
+    arcs = [arc for arc in result["arcs"] if arc["output"] == pin]
+    groups = {}
+    for arc in arcs:
+        groups.setdefault((arc["pin"], arc["kind"]), []).append(arc)
+    timing_types = {"combinational": "combinational", "enable": "three_state_enable",
+                    "disable": "three_state_disable"}
+    for (related, kind), members in groups.items():
+        lines += ["            timing () {", f'                related_pin : "{related}";',
+                  f'                timing_sense : "{members[0]["sense"]}";',
+                  f'                timing_type : "{timing_types[kind]}";']
+        for arc in sorted(members, key=lambda arc: not arc["output_rising"]):
+            edge = "rise" if arc["output_rising"] else "fall"
+            if kind == "disable":
+                lines += table_text(f"cell_{edge}", DISABLE_TEMPLATE, slews, None, arc["delay"], 1e9,
+                                    "                ")
+                lines += [f'                {edge}_transition ("scalar") {{', '                    values ("0");',
+                          "                }"]
+                continue
+            lines += table_text(f"cell_{edge}", DELAY_TEMPLATE, slews, loads, arc["delay"], 1e9,
+                                "                ")
+            lines += table_text(f"{edge}_transition", DELAY_TEMPLATE, slews, loads, arc["slew"], 1e9,
+                                "                ")
+        lines.append("            }")
+    for (related, kind), members in groups.items():
+        if kind == "disable":
+            continue
+        lines += ["            internal_power () {", f'                related_pin : "{related}";']
+        for arc in sorted(members, key=lambda arc: not arc["output_rising"]):
+            edge = "rise" if arc["output_rising"] else "fall"
+            lines += table_text(f"{edge}_power", ENERGY_TEMPLATE, slews, loads, arc["energy"], 1e12,
+                                "                ")
+        lines.append("            }")
+    return lines
+
+
+def header_lines(table, sizes, results):
     undrawn = [cell for cell in table if cell not in sizes]
-    lines = [
-        "/* Generated by python3 -m kuslice.liberty from data/cells.toml and the built LEF; do not edit. */",
-        "/* Interface view: pins, functions, three-state conditions, clock gating and areas. */",
-        "/* No delay, slew, capacitance, power or constraint is characterised in it yet. */",
-    ]
+    source = " and the characterisation in build/char" if results else ""
+    lines = [f"/* Generated by python3 -m kuslice.liberty from data/cells.toml, the built LEF{source}; do not edit. */"]
+    if results:
+        any_result = next(iter(results.values()))
+        slews = ", ".join(f"{slew * 1e9:g}" for slew in any_result["slews"])
+        lines += [
+            f"/* Characterised with ngspice on the netlists of signoff extract: {', '.join(results)}. */",
+            "/* Delays at 50% of the supply, slews from 20% to 80%, a straight input ramp, and input slews of "
+            f"{slews} ns. */",
+            "/* Each arc is simulated from its slowest side state. The load index of each output ends at its */",
+            "/* max_capacitance, where the slowest output slew reaches 1.5 ns. */",
+            f"/* leakage_power: DC operating points at gmin {GMIN:g} S, power from every source. */",
+            "/* internal_power: supply energy less leakage and the load's CV2, in pJ. */",
+            "/* three_state_disable: time until the current that the output drives into half the supply falls to */",
+            "/* a tenth of its value before the edge. Its transitions are zero, since the next driver sets them. */",
+        ]
+        others = [cell for cell in table if cell not in results]
+        lines.append(f"/* Interface entries only (pins, functions, clock gating, areas): {', '.join(others)}. */")
+    else:
+        lines += [
+            "/* Interface view: pins, functions, three-state conditions, clock gating and areas. */",
+            "/* No delay, slew, capacitance, power or constraint is characterised in it yet. */",
+        ]
     if undrawn:
         lines.append(f"/* Not drawn yet, so their areas are planned widths: {', '.join(undrawn)}. */")
+    return lines
+
+
+def template_lines(results):
+    if not results:
+        return []
+    slews = next(iter(results.values()))["slews"]
+    index = ", ".join(f"{slew * 1e9:g}" for slew in slews)
+    loads = ", ".join(f"{0.001 * 2.5 ** at:.6g}" for at in range(len(slews)))
+    return [
+        f'    lu_table_template ("{DELAY_TEMPLATE}") {{',
+        "        variable_1 : input_net_transition;",
+        "        variable_2 : total_output_net_capacitance;",
+        f'        index_1 ("{index}");',
+        f'        index_2 ("{loads}");',
+        "    }",
+        f'    lu_table_template ("{DISABLE_TEMPLATE}") {{',
+        "        variable_1 : input_net_transition;",
+        f'        index_1 ("{index}");',
+        "    }",
+        f'    power_lut_template ("{ENERGY_TEMPLATE}") {{',
+        "        variable_1 : input_transition_time;",
+        "        variable_2 : total_output_net_capacitance;",
+        f'        index_1 ("{index}");',
+        f'        index_2 ("{loads}");',
+        "    }",
+    ]
+
+
+def library_text(corner, table, sizes, results=None):
+    results = results or {}
+    name = corner["name"]
+    vdd = corner["vdd"]
+    lines = header_lines(table, sizes, results)
     lines += [
         f'library ("kuslice__{name}") {{',
         '    technology ("cmos");',
@@ -182,6 +327,7 @@ def library_text(corner, table, sizes):
         "    slew_derate_from_library : 1;",
         "    default_max_transition : 1.5;",
     ]
+    lines += template_lines(results)
     for cell, row in table.items():
         if cell in sizes:
             width, height = sizes[cell]
@@ -189,21 +335,42 @@ def library_text(corner, table, sizes):
         else:
             width, height = row["sites"] * SITE_WIDTH, ROW_HEIGHT
             drawn = False
-        lines.extend(cell_text(cell, row, width * height, drawn))
+        lines.extend(cell_text(cell, row, width * height, drawn, results.get(cell)))
     lines.append("}")
     return "\n".join(lines) + "\n"
 
 
-def write_libraries(lef, out, table_path=PORT_TABLE, limits=LIMITS):
+def load_results(folder, corner, table):
+    """Characterisation results of one corner, {cell: result}, in the order of the port table."""
+    if folder is None:
+        return {}
+    path = Path(folder) / corner
+    if not path.is_dir():
+        raise PortTableError(f"{path}: no characterisation for corner {corner}")
+    results = {}
+    for cell in table:
+        file = path / f"{cell}.json"
+        if file.is_file():
+            result = json.loads(file.read_text())
+            if result.get("corner") != corner or result.get("cell") != cell:
+                raise PortTableError(f"{file}: holds {result.get('cell')} at {result.get('corner')}")
+            results[cell] = result
+    if not results:
+        raise PortTableError(f"{path}: no characterised cell")
+    return results
+
+
+def write_libraries(lef, out, table_path=PORT_TABLE, limits=LIMITS, characterised=None):
     table = load_port_table(table_path)
     sizes = {name: view["size"] for name, view in read_lef(lef).items()}
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
     written = []
     for corner in load_corners(limits):
+        results = load_results(characterised, corner["name"], table)
         path = out / f"kuslice__{corner['name']}.lib"
-        path.write_text(library_text(corner, table, sizes))
-        print(f"wrote {path}", flush=True)
+        path.write_text(library_text(corner, table, sizes, results))
+        print(f"wrote {path}" + (f" with {len(results)} characterised cells" if results else ""), flush=True)
         written.append(path)
     return written
 
@@ -212,9 +379,10 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m kuslice.liberty")
     parser.add_argument("--lef", default="build/lef/kuslice.lef")
     parser.add_argument("--out", default="build/lib")
+    parser.add_argument("--char", help="folder of characterisation results, one folder per corner")
     args = parser.parse_args(argv)
     try:
-        write_libraries(args.lef, args.out)
+        write_libraries(args.lef, args.out, characterised=args.char)
     except (PortTableError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
