@@ -14,7 +14,7 @@ import threading
 import time
 import tomllib
 from concurrent.futures import ThreadPoolExecutor, as_completed
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -39,10 +39,14 @@ KIT_GMIN = 1e-12
 LEAD = 0.1e-9
 SETTLE = 0.6e-9
 SETTLE_PER_FARAD = 60e-9 / 1e-12
+# Each step is at most a 400th of the run, and trtol=1 makes gear shorten its steps on every edge. At tt this
+# ran four times faster than a fixed 1 ps step, with delays within 0.5% and slews within 1.1% of it.
 STEPS_PER_RUN = 400
 TRAN_OPTIONS = "klu method=gear reltol=1e-3 chgtol=1e-16 trtol=1"
 TIMEOUT = 600
 RETRIES = 2
+# ngspice can stall on the last step before the stop time, so such a run is repeated with the stop moved
+STOP_NUDGES = (0.0, 0.3e-12, 0.7e-12)
 
 # Probes for the side state and max_capacitance
 PROBE_LOADS = (2e-15, 50e-15)
@@ -60,6 +64,7 @@ METER = "meter_"
 ERROR_LINE = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|Timestep too small"
                         r"|no such command|is not a valid .* line, ignored|^Undefined parameter|Unable to open input file"
                         r"|could not find a valid modelname|unknown subckt|singular matrix", re.I | re.M)
+STALLED = re.compile(r"Timestep too small")
 VALUE_LINE = re.compile(r"^\s*([a-z_][\w]*)\s*=\s*(\S+)\s*$", re.I | re.M)
 
 
@@ -284,7 +289,7 @@ def slowest_side(delays):
     def weight(side):
         return sum(delays[side][at] / tops[at] for at in range(probes))
 
-    return max(delays, key=lambda side: (weight(side), [-level for _, level in side]))
+    return max(delays, key=weight)
 
 
 # Waveforms
@@ -303,13 +308,10 @@ def crossings(times, volts, level, rising):
     return found
 
 
-def integral(times, values, start=None, end=None):
+def integral(times, values):
     total = 0.0
     for at in range(1, len(times)):
-        left, right = times[at - 1], times[at]
-        if start is not None and right <= start or end is not None and left >= end:
-            continue
-        total += (values[at - 1] + values[at]) / 2 * (right - left)
+        total += (values[at - 1] + values[at]) / 2 * (times[at] - times[at - 1])
     return total
 
 
@@ -373,6 +375,15 @@ def read_values(text, names, what):
 
 
 # ngspice session
+
+
+def simulator():
+    """The ngspice version, as its banner names it."""
+    done = subprocess.run(["ngspice", "--version"], capture_output=True, text=True, timeout=60)
+    found = re.search(r"ngspice-\S+", done.stdout)
+    if not found:
+        raise CharacteriseError(f"ngspice --version names no version: {done.stdout.strip()[:200]}")
+    return found.group(0)
 
 
 def node(port):
@@ -486,7 +497,7 @@ def ramp_time(slew):
 
 
 def pwl(points):
-    return " ".join(f"{time:.6g} {volts:.6g}" for time, volts in points)
+    return " ".join(f"{time:.9g} {volts:.9g}" for time, volts in points)
 
 
 @dataclass(frozen=True)
@@ -498,7 +509,7 @@ class Stimulus:
     rising: bool
     slew: float
     load: float
-    pull: tuple = None
+    pull: tuple = None  # (output, volts, siemens, released at or None): a conductance to a fixed level
     stop: float = None
 
     @property
@@ -517,6 +528,10 @@ def settle_time(load, drive=None):
     return SETTLE + SETTLE_PER_FARAD * load
 
 
+def whole_picoseconds(time):
+    return math.ceil(time / 1e-12 - 1e-6) * 1e-12
+
+
 # Characterisation of one cell at one corner
 
 
@@ -526,13 +541,16 @@ class Point:
     slew: float
     energy: float
     input_charge: float
-    start: float
-    end: float
+
+
+class Unsettled(Exception):
+    pass
 
 
 class Characteriser:
-    def __init__(self, cell, corner, folder, steps_per_run=STEPS_PER_RUN, fixed_step=None, timeout=TIMEOUT):
-        self.cell, self.corner, self.folder = cell, corner, Path(folder)
+    def __init__(self, cell, corner, folder, steps_per_run=STEPS_PER_RUN, fixed_step=None, timeout=TIMEOUT,
+                 like=None):
+        self.cell, self.corner, self.folder, self.like = cell, corner, Path(folder), like
         self.steps_per_run, self.fixed_step = steps_per_run, fixed_step
         self.session = Session(cell, corner, self.folder, timeout)
         self.vdd = corner.vdd
@@ -600,25 +618,30 @@ class Characteriser:
         return names
 
     def transient(self, stimulus, what):
-        file = self.folder / f"run{self.runs}.txt"
-        file.unlink(missing_ok=True)
-        self.runs += 1
-        text = self.session.send(self.commands(stimulus, file), what)
-        check_errors(text, f"{self.what}: {what}")
-        wave = read_wave(file, self.columns())
-        file.unlink()
-        return wave
+        for nudge in STOP_NUDGES:
+            file = self.folder / f"run{self.runs}.txt"
+            file.unlink(missing_ok=True)
+            self.runs += 1
+            moved = replace(stimulus, stop=stimulus.stop + nudge)
+            text = self.session.send(self.commands(moved, file), what)
+            if STALLED.search(text) and nudge != STOP_NUDGES[-1]:
+                continue
+            check_errors(text, f"{self.what}: {what}")
+            wave = read_wave(file, self.columns())
+            file.unlink()
+            return wave
 
-    def edge(self, arc, side, slew, load, stop=None):
+    def edge(self, arc, side, slew, load):
         """Delay, slew, energy and input charge of one arc at one point."""
         output = arc.output
         levels = tuple(sorted(dict(side, **{arc.pin: int(not arc.rising)}).items()))
         pull = None
         if arc.kind == "enable":
+            # Hold the output at the other rail until just before the edge
             pull = (output, self.vdd * (not arc.output_rising), PULL_SIEMENS, LEAD / 2)
         stimulus = Stimulus(levels, arc.pin, arc.rising, slew, load, pull)
         what = f"{arc.label(side)} at slew {slew * 1e9:.4g} ns, load {load * 1e15:.4g} fF"
-        stop = stop or LEAD + stimulus.ramp + settle_time(load, self.drive.get(output))
+        stop = whole_picoseconds(LEAD + stimulus.ramp + settle_time(load, self.drive.get(output)))
         for attempt in range(RETRIES + 1):
             wave = self.transient(Stimulus(levels, arc.pin, arc.rising, slew, load, pull, stop), what)
             try:
@@ -661,7 +684,7 @@ class Characteriser:
             energy -= stimulus.load * vdd * (volts[-1] - volts[0])
         current = [-value for value in wave[f"i:{arc.pin}"]]
         charge = integral(times, [value - current[-1] for value in current])
-        return Point(delay, slew, energy, charge, volts[0], volts[-1])
+        return Point(delay, slew, energy, charge)
 
     # Steps of the characterisation
 
@@ -717,6 +740,22 @@ class Characteriser:
                                 f" {MAX_CAP_ROUNDS} rounds ({tried[-1][1] * 1e9:.4g} ns at"
                                 f" {tried[-1][0] * 1e15:.4g} fF)")
 
+    def follow(self, result):
+        """Take the side states and load index of an earlier run, so that a benchmark meets the same points."""
+        like = self.like
+        if like.get("cell") != self.cell.name or like.get("corner") != self.corner.name:
+            raise CharacteriseError(f"{self.what}: the run to follow holds {like.get('cell')} at {like.get('corner')}")
+        self.side = {}
+        for arc in self.arcs:
+            entry = next((entry for entry in like["arcs"] if (entry["pin"], entry["output"], entry["kind"],
+                          entry["output_rising"]) == (arc.pin, arc.output, arc.kind, arc.output_rising)), None)
+            if entry is None:
+                raise CharacteriseError(f"{self.what}: the run to follow has no arc {arc.label()}")
+            self.side[arc.key] = tuple(tuple(item) for item in entry["side"])
+        for output, figures in like["outputs"].items():
+            self.drive[output] = figures["drive"]
+            result["outputs"][output] = dict(figures)
+
     def run(self, report=print):
         started = time.monotonic()
         self.session.start()
@@ -727,14 +766,18 @@ class Characteriser:
 
     def _run(self, report, started):
         result = {"cell": self.cell.name, "corner": self.corner.name, "vdd": self.vdd, "temp": self.corner.temp,
-                  "slews": list(SLEWS), "outputs": {}, "arcs": [], "pins": {}, "leakage": []}
-        self.probe(report)
-        for output in self.cell.outputs:
-            load, slew = self.find_max_capacitance(output)
-            top = round_significant(load, 4)
-            loads = [round_significant(top * LOAD_RATIO ** (at - LOAD_POINTS + 1), 4) for at in range(LOAD_POINTS)]
-            result["outputs"][output] = {"max_capacitance": top, "loads": loads, "slew_at_max": slew,
-                                         "drive": self.drive[output]}
+                  "simulator": simulator(), "slews": list(SLEWS), "outputs": {}, "arcs": [], "pins": {},
+                  "leakage": []}
+        if self.like:
+            self.follow(result)
+        else:
+            self.probe(report)
+            for output in self.cell.outputs:
+                load, slew = self.find_max_capacitance(output)
+                top = round_significant(load, 4)
+                loads = [round_significant(top * LOAD_RATIO ** (at - LOAD_POINTS + 1), 4) for at in range(LOAD_POINTS)]
+                result["outputs"][output] = {"max_capacitance": top, "loads": loads, "slew_at_max": slew,
+                                             "drive": self.drive[output]}
         charges = {}
         for arc in self.arcs:
             side = self.side[arc.key]
@@ -771,7 +814,7 @@ class Characteriser:
         output = arc.output
         levels = tuple(sorted(dict(side, **{arc.pin: int(not arc.rising)}).items()))
         pull = (output, self.vdd / 2, DRIVE_SIEMENS, None)
-        stop = LEAD + ramp_time(slew) + SETTLE
+        stop = whole_picoseconds(LEAD + ramp_time(slew) + SETTLE)
         stimulus = Stimulus(levels, arc.pin, arc.rising, slew, load, pull, stop)
         what = f"{arc.label(side)} at slew {slew * 1e9:.4g} ns"
         wave = self.transient(stimulus, what)
@@ -791,15 +834,14 @@ class Characteriser:
 
     def off_capacitance(self, output):
         """Charge over swing at an output whose driver is off, for each edge, averaged over the inputs."""
-        function, disabled = self.cell.function(output), self.cell.disabled(output)
+        disabled = self.cell.disabled(output)
         states = [dict(zip(self.cell.inputs, values)) for values in itertools.product((0, 1),
                                                                                        repeat=len(self.cell.inputs))]
         states = [levels for levels in states if disabled(levels)]
         values = {True: [], False: []}
+        stop = whole_picoseconds(LEAD + ramp_time(CAPACITANCE_SLEW) + SETTLE)
         for levels, rising in itertools.product(states, (True, False)):
-            stimulus = Stimulus(tuple(sorted(levels.items())), output, rising, CAPACITANCE_SLEW, 1e-18)
-            stimulus = Stimulus(stimulus.levels, output, rising, CAPACITANCE_SLEW, 1e-18, None,
-                                LEAD + stimulus.ramp + SETTLE)
+            stimulus = Stimulus(tuple(sorted(levels.items())), output, rising, CAPACITANCE_SLEW, 1e-18, None, stop)
             what = f"{output} {'rise' if rising else 'fall'} with the driver off ({_state_text(levels)})"
             wave = self.transient(stimulus, what)
             current = wave[f"i:{METER}{output}"]
@@ -855,10 +897,6 @@ class Characteriser:
         return found
 
 
-class Unsettled(Exception):
-    pass
-
-
 def _state_text(levels):
     return " ".join(f"{pin}={level}" for pin, level in levels.items())
 
@@ -872,7 +910,7 @@ def round_significant(value, digits):
 # Pool and command line
 
 
-def characterise(cells, corners, out, jobs, steps_per_run=STEPS_PER_RUN, fixed_step=None):
+def characterise(cells, corners, out, jobs, steps_per_run=STEPS_PER_RUN, fixed_step=None, like=None):
     out = Path(out)
     # Start the cells with the most arc states first, so that no long run is left to the end
     weight = {cell.name: sum(len(arc.sides) for arc in find_arcs(cell)) for cell in cells}
@@ -885,7 +923,13 @@ def characterise(cells, corners, out, jobs, steps_per_run=STEPS_PER_RUN, fixed_s
     def one(pair):
         cell, corner = pair
         folder = out / corner.name / cell.name
-        characteriser = Characteriser(cell, corner, folder, steps_per_run, fixed_step)
+        earlier = None
+        if like:
+            path = Path(like) / corner.name / f"{cell.name}.json"
+            if not path.is_file():
+                raise CharacteriseError(f"{path}: no run to follow")
+            earlier = json.loads(path.read_text())
+        characteriser = Characteriser(cell, corner, folder, steps_per_run, fixed_step, like=earlier)
 
         def report(text):
             with lock:
@@ -914,6 +958,30 @@ def characterise(cells, corners, out, jobs, steps_per_run=STEPS_PER_RUN, fixed_s
     return results
 
 
+def differences(results, like):
+    """The worst relative difference of each kind of figure between two runs at the same points."""
+    worst = {}
+    for result in results:
+        path = Path(like) / result["corner"] / f"{result['cell']}.json"
+        earlier = json.loads(path.read_text())
+        for arc, other in zip(result["arcs"], earlier["arcs"]):
+            label = f"{result['cell']} {result['corner']} {arc['pin']} to {arc['output']} {arc['kind']}" \
+                    f" {'rise' if arc['output_rising'] else 'fall'}"
+            for kind in ("delay", "slew", "energy"):
+                if kind not in arc:
+                    continue
+                # An energy near zero is weighed against the largest of its table
+                scale = max(abs(value) for row in other[kind] for value in row) if kind == "energy" else None
+                for row, (ours, theirs) in enumerate(zip(arc[kind], other[kind])):
+                    ours, theirs = (ours, theirs) if isinstance(ours, list) else ([ours], [theirs])
+                    for column, (value, reference) in enumerate(zip(ours, theirs)):
+                        share = abs(value - reference) / (scale or abs(reference) or 1.0)
+                        if share > worst.get(kind, (0.0,))[0]:
+                            worst[kind] = (share, f"{label} at slew {SLEWS[row] * 1e9:.4g} ns, load index {column}:"
+                                                  f" {value * 1e12:.4g} here, {reference * 1e12:.4g} before")
+    return worst
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m kuslice.characterise")
     parser.add_argument("cells", nargs="*", help=f"cells to characterise (default: {' '.join(CELLS)})")
@@ -924,12 +992,17 @@ def main(argv=None):
                         help="ngspice processes at a time (default: nproc)")
     parser.add_argument("--limits", default=str(LIMITS))
     parser.add_argument("--fixed-step", type=float, help="a fixed time step in seconds, for a benchmark")
+    parser.add_argument("--like", help="results folder whose side states and load index a benchmark reuses")
     args = parser.parse_args(argv)
     try:
         corners = load_corners(args.limits, args.corners)
         models_path()
         cells = load_cells(args.cells or CELLS, args.extracted)
-        characterise(cells, corners, args.out, max(1, args.jobs), fixed_step=args.fixed_step)
+        results = characterise(cells, corners, args.out, max(1, args.jobs), fixed_step=args.fixed_step,
+                               like=args.like)
+        if args.like:
+            for kind, (share, where) in differences(results, args.like).items():
+                print(f"largest {kind} difference from {args.like}: {share:.2%}, {where}")
     except CharacteriseError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
