@@ -242,14 +242,15 @@ def header_lines(table, sizes, results):
         lines += [
             f"/* Characterised with {any_result['simulator']} and the kit's libs.tech/combined models on the netlists"
             f" of signoff extract: {', '.join(results)}. */",
-            "/* Delays at 50% of the supply, slews from 20% to 80%, a straight input ramp, and input slews of "
-            f"{slews} ns. */",
+            "/* Delays are taken at 50% of the supply and slews from 20% to 80%, with a straight input ramp, at "
+            f"input slews of {slews} ns. */",
             "/* Each arc is simulated from its slowest side state. The load index of each output ends at its */",
             "/* max_capacitance, where the slowest output slew reaches 1.5 ns. */",
-            f"/* leakage_power: DC operating points at gmin {GMIN:g} S, power from every source. */",
-            "/* internal_power: supply energy less leakage and the load's CV2, in pJ. */",
-            "/* three_state_disable: time until the current that the output drives into half the supply falls to */",
-            "/* a tenth of its value before the edge. Its transitions are zero, since the next driver sets them. */",
+            f"/* Leakage is the power from every source in a DC operating point at gmin {GMIN:g} S, and each cell's */",
+            "/* default is the mean of its states. Internal power is the supply energy less leakage and the load's */",
+            "/* CV2, in pJ. A three-state disable delay ends when the current that the output drives into half */",
+            "/* the supply has fallen to a tenth of its value before the edge. Its transitions are zero, since */",
+            "/* the next driver sets them. */",
         ]
         others = [cell for cell in table if cell not in results]
         lines.append(f"/* Interface entries only (pins, functions, clock gating, areas): {', '.join(others)}. */")

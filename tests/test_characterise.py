@@ -327,7 +327,7 @@ def test_liberty_from_a_result(tmp_path):
                                    characterised=result_folder(tmp_path))[0]
     text = path.read_text()
     print("\n".join(text.splitlines()[:12]))
-    assert "Delays at 50% of the supply, slews from 20% to 80%, a straight input ramp" in text
+    assert "Delays are taken at 50% of the supply and slews from 20% to 80%, with a straight input ramp" in text
     assert "gmin 1e-15 S" in text
     library = parse_liberty(text)
     cells = {str(cell.args[0]).strip('"'): cell for cell in library.get_groups("cell")}
