@@ -18,7 +18,8 @@ On a machine that has the tools listed below, two commands do everything:
 
 ```
 make          # draw the library into build/ (GDS, .mag and LEF)
-make test     # draw, run pytest, then run signoff on every configuration
+make lib      # characterise and write the Liberty into build/lib
+make test     # draw, run pytest, route the block, characterise, then run signoff
 ```
 
 The first `make` installs the package with its Python dependencies (`klayout`,
@@ -68,7 +69,7 @@ the met1 that wgate_1 and ebufn_2 hold inside the cell.
 
 | folder | contents |
 |---|---|
-| `kuslice/` | geometry core, GDS, `.mag`, LEF and interface Liberty writers, row template, round trip, rule table reader, pin agreement check, pin access run, block netlist and routed block flow |
+| `kuslice/` | geometry core, GDS, `.mag`, LEF and Liberty writers, characteriser, row template, round trip, rule table reader, pin agreement check, pin access run, block netlist and routed block flow |
 | `kuslice/cells/` | one generator for each drawn cell |
 | `data/` | the layer map, the rule table read from the sky130A Magic tech file, and the port table (`cells.toml`) |
 | `cells/` | CDL schematics and Verilog models, written by hand |
@@ -82,16 +83,30 @@ the met1 that wgate_1 and ebufn_2 hold inside the cell.
 
 ## Views
 
-`make` writes the GDS and `.mag` of every drawn cell, the library LEF and one Liberty
-file for each corner of the limits file into `build/`. `make views` copies the LEF
-and Liberty over the committed ones in `views/`, and sign-off fails when the two
-differ. The Liberty is an interface view until the characteriser exists. It is
-written from the port table `data/cells.toml` and the LEF sizes, and holds pins,
-directions, functions, the three-state condition of ebufn_2, the latch of latbit_1,
-the clock-gating attributes of wgate_1 and the areas. It has no delay, slew,
-capacitance, power or constraint yet, so the liberty and arcs checks stay on
-`signoff/pending`. A cell that is not drawn yet gets its planned width as its area,
-and the file says so in its header.
+`make` writes the GDS and `.mag` of every drawn cell and the library LEF into
+`build/`. `make lib` extracts nand3_1, a22oi_1 and ebufn_2 with `signoff extract`,
+characterises them with ngspice at the three corners of the limits file
+(`python3 -m kuslice.characterise`) and writes one Liberty file for each corner into
+`build/lib/`. `make views` copies the LEF and Liberty over the committed ones in
+`views/` and writes the `specify` delays of the Verilog models from the tt Liberty.
+Sign-off fails when the committed and the rebuilt views differ.
+
+The characteriser runs one ngspice process for each cell and corner, with the kit's
+`libs.tech/combined` models loaded once and one thread each, in a pool sized by
+`nproc` (`make lib JOBS=N` sets another size). It prints a line for each cell and
+corner with its run count and time. Each arc is simulated from the slowest side state
+that its `when` allows, with a straight input ramp, delays at 50% of the supply and
+slews from 20% to 80%. The tables are 7 by 7, input slew from 0.01 ns to 1.5 ns by a
+load index that runs to each output's max_capacitance, the load at which its slowest
+slew reaches 1.5 ns. The files also hold rise and fall pin capacitances, the
+capacitance of ebufn_2's Z with the driver off, the three-state enable and disable
+arcs of ebufn_2, leakage for every `when` state from all supplies at gmin 1e-15 S,
+and internal power per arc. The Liberty header states these thresholds and the gmin.
+latbit_1 and wgate_1 keep their interface entries (pins, functions, the latch, the
+clock gate and the areas) until their sequential arcs are characterised, and a cell
+that is not drawn yet gets its planned width as its area, as the header says.
+`tests/test_characterise.py` compares one figure of each kind that sign-off does not
+simulate again with a hand calculation or a second simulation.
 
 `python3 -m kuslice.pins` reads the CDL `*.PININFO` line, the Verilog module header
 (with `USE_POWER_PINS` defined), the LEF and every Liberty file of the library, and
