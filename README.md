@@ -9,8 +9,8 @@ two always agree.
 
 The first product is a 16-word by 8-bit register file with one write port and one
 read port. It is not built yet. This release holds the geometry core, the row
-template, the five central cells with the tap and fill cells, and an interface
-Liberty.
+template, the five central cells with the tap and fill cells, a routed block of
+those cells, and Liberty tables for nand3_1, a22oi_1 and ebufn_2.
 
 ## Setting up
 
