@@ -18,6 +18,7 @@ on.
      - 2 cores, 22198b5 (s)
      - 2 cores, d9e1060 (s)
      - 2 cores, ebb1f95 (s)
+     - 2 cores, 35d5dc2 (s)
    * - install-debian
      - 13
      - 5
@@ -27,7 +28,9 @@ on.
      - 4
      - 5
      - 7
+     - 4
    * - check-tools
+     - 0
      - 0
      - 0
      - 0
@@ -45,7 +48,8 @@ on.
      - 10
      - 8
      - 15
-   * - test (draw, pytest, block, signoff run)
+     - 11
+   * - test (draw, pytest, block, characterise, signoff run)
      - 28
      - 33
      - 30
@@ -54,6 +58,7 @@ on.
      - 58
      - 87
      - 141
+     - 293
    * - total
      - 50
      - 49
@@ -63,6 +68,7 @@ on.
      - 72
      - 100
      - 163
+     - 308
 
 At a638082 the test stage draws the five drawn cells, runs 90 pytest cases (14 s,
 most of it the Magic round trip) and runs ``signoff run signoff/kuslice.toml``
@@ -80,3 +86,35 @@ took 12 s alone at d9e1060 (9 s of it OpenROAD and the GDS stream), and the test
 stage ran 235 pytest cases in 31 s. The run at ebb1f95 shared the machine with a
 characterisation job that kept four ngspice processes busy, so its figures are
 slow: pytest took 50 s and the block 24 s.
+
+From 35d5dc2 on, ``make test`` also characterises nand3_1, a22oi_1 and ebufn_2 at
+the three CI corners (``make lib``) before sign-off. In the two-core run at 35d5dc2
+the characteriser made 3,240 ngspice runs (transients and operating points) in
+147 s, the test stage ran 280 pytest cases in 57 s, and the block took 8 s. The
+table gives ``make lib`` alone, as the characteriser's development runs measured it
+on a clean build. The runs per cell are the same at every corner within a few
+points.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - wall time
+     - of it characterising
+   * - ``taskset -c 0,1 make lib``, machine otherwise quiet
+     - 2 min 37 s
+     - 151 s
+   * - ``taskset -c 0-3 make lib``
+     - 1 min 29 s
+     - 83 s
+   * - ``make lib JOBS=6`` on eight cores, beside other ngspice work
+     - 1 min 9 s
+     - 64 s
+
+At tt, every delay and slew of the three cells was also run with a fixed 1 ps step
+(``python3 -m kuslice.characterise --fixed-step 1e-12``). The largest difference of
+the characteriser's own step setting was 0.49% for a delay (a22oi_1 B1 to Y falling
+at 1.5 ns and the lightest load, 58.81 ps against 58.52 ps) and 1.09% for a slew
+(ebufn_2 TE_B to Z falling at 1.5 ns and the lightest load, 68.24 ps against
+67.49 ps). The mean differences were 0.03% and 0.09%, and the 1 ps run took about
+four times as long.
