@@ -13,6 +13,8 @@ from pathlib import Path
 
 import klayout.db as kdb
 
+from . import pin_access
+
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "flow" / "block" / "route.tcl"
 TECH_LEF = Path("sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef")
@@ -67,13 +69,10 @@ def check_drc_report(path):
 
 
 def kit_path(variable, relative):
-    root = os.environ.get(variable)
-    if not root:
-        raise FlowError(f"{variable} is not set")
-    path = Path(root) / relative
-    if not path.is_file():
-        raise FlowError(f"{path} not found")
-    return path
+    try:
+        return pin_access.kit_file(variable, relative)
+    except pin_access.RunError as error:
+        raise FlowError(str(error)) from None
 
 
 def run_openroad(out, netlist):
