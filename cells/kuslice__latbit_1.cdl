@@ -8,8 +8,8 @@ XMP1 gate_b GATE VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 * write inverter, open while GATE is high, clocked devices at the supply end
 XMN2 write_n GATE VGND VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15
 XMN3 store_b D write_n VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15
-XMP2 write_p gate_b VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-XMP3 store_b D write_p VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XMP2 write_p gate_b VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.57 l=0.15
+XMP3 store_b D write_p VPB sky130_fd_pr__pfet_01v8_hvt w=0.57 l=0.15
 * hold inverter from the internal copy, open while GATE is low
 XMN4 store_b gate_b hold_n VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15
 XMN5 hold_n store VGND VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15

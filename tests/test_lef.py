@@ -19,7 +19,7 @@ CLASSES = {"kuslice__tap_1": "CORE WELLTAP", "kuslice__fill_1": "CORE SPACER",
 # Gate length 0.15 um times the n and p widths of each gate on the pin
 GATE_AREAS = {
     ("kuslice__nand3_1", "A"): 0.42 * 0.15 + 0.79 * 0.15,
-    ("kuslice__latbit_1", "D"): 0.36 * 0.15 + 0.42 * 0.15,
+    ("kuslice__latbit_1", "D"): 0.36 * 0.15 + 0.57 * 0.15,
     ("kuslice__a22oi_1", "A1"): 0.42 * 0.15 + 0.79 * 0.15,
 }
 
