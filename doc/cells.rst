@@ -149,7 +149,7 @@ planned width.
    * - latbit_1
      - 10
      - 10
-     - 0.36 and 0.42 / 0.42 and 0.79
+     - 0.36 and 0.42 / 0.42, 0.57 and 0.79
    * - nand3_1
      - 4
      - 4
@@ -192,6 +192,14 @@ of the hold stage, where no other net passes. The cell therefore holds no met1
 between its rails. From left to right its gate columns are the gate inverter, the
 write clock, D, the hold clock (a gate_b nfet under a GATE pfet), store, the
 internal inverter and, on a diffusion of its own, the output inverter.
+
+The two series write pfets of latbit_1 are 0.57 um wide, so that store_b rises
+faster (design review row 30). They reach down into the channel as one block, and
+the pc-to-pdiff spacing from the hold stage's GATE contact, measured corner to
+corner as the kit's KLayout deck and Magic's Euclidean DRC both measure it, stops
+them there. Because the usual NPC box over each group of poly contacts would come
+within npc.4 of these wider gates, latbit_1 draws its own NPC over each contact and
+across the gaps between close neighbours, instead of ``row.npc``.
 
 wgate_1 misses its goal by two sites. Its latch has the same split clock columns as
 latbit_1, with CLK on one row and clk_b on the other on either side of the en_b
@@ -255,12 +263,12 @@ output. The delays are from the run named in that report.
      - Already at the row's limit. The 0.42 um latch and NAND pfets are not on the
        CLK to GCLK rising path.
    * - latbit_1
-     - 0.42 um, and 0.79 um in the output inverter
-     - 1.149 (D to Q), 1.147 (GATE to Q)
+     - 0.42 um, 0.57 um in the write stage and 0.79 um in the output inverter
+     - 1.147 (D to Q), 1.147 (GATE to Q)
      - The 14-transistor redraw gives Q an inverter of its own, with a 0.79 um pfet
-       and a 0.42 um nfet. The rise is also faster than the 12-transistor cell with
-       standard-threshold pfets (216.6 ps against 241.2 ps from D, 220.0 ps against
-       217.3 ps from GATE).
+       and a 0.42 um nfet. Against the 12-transistor cell with standard-threshold
+       pfets the rise from D is faster (223.3 ps against 241.2 ps) and the rise
+       from GATE 3% slower (224.4 ps against 217.3 ps).
 
 Met1 inside the cells
 ---------------------

@@ -155,14 +155,14 @@ named.
        at 10 fF, 341 ps at 30 fF and 661 ps at 60 fF. At 60 fF store_b was fully
        written when GATE fell, Q had reached only 0.67 V, and the feedback wrote
        store_b back. The same deck (``benches/review/run.sh latbit_1_setup_load``),
-       which now steps D both ways, gives on the 14-transistor cell at commit
-       29a24b9 76.9 ps at 1 fF, 75.6 ps at 10 fF, 75.4 ps at 30 fF, 75.3 ps at
-       60 fF and 75.3 ps at 100 fF for a rising D, and 162.3, 159.6, 158.9,
-       158.7 and 158.6 ps for a falling D. The offset at 100 fF is within 3% of
-       the one at 1 fF for both. At every load store_b is still near 0.39 V
-       (rising D) or 0.71 V (falling D) when GATE closes on the last failing
-       offset, and no load writes the old value back. Row 27 holds this fault
-       and its fix.
+       which now steps D both ways, gives on the 14-transistor cell with 0.57 um
+       write pfets, at commit 1ab185b, 79.9 ps at 1 fF, 78.7 ps at 10 fF, 78.5 ps
+       at 30 fF, 78.4 ps at 60 fF and 78.4 ps at 100 fF for a rising D, and
+       111.3, 109.4, 108.9, 108.7 and 108.6 ps for a falling D. The offset at
+       100 fF is within 3% of the one at 1 fF for both. At every load store_b is
+       still near 0.4 V (rising D) or 0.6 V (falling D) when GATE closes on the
+       last failing offset, and no load writes the old value back. Row 27 holds
+       this fault and its fix.
    * - 15
      - The write path has about 30 ps of race margin at ff_n40C_1v95 against its
        own 50 ps limit, and no stage of the planned data path adds delay.
@@ -342,28 +342,32 @@ named.
        and no violation left.
    * - 29
      - The 14-transistor latch does not fit 9 sites. As drawn, its diffusion
-       spans 4.28 um, and 9 sites leave 3.87 um between the diffusion edge
+       spans 4.33 um, and 9 sites leave 3.87 um between the diffusion edge
        clearances.
      - medium
      - latbit_1 is 10 sites wide, its goal.
      - drc, lef and abutment of latbit_1 in ``signoff run
        signoff/kuslice.toml``.
    * - 30
-     - store_b of latbit_1 rises slowly: it charges through the two series
+     - store_b of latbit_1 rose slowly: it charged through the two series
        0.42 um hvt write pfets and carries the gate of the 0.79 um output pfet.
-       At ss_n40C_1v80 with 1 fF on Q, D to Q takes 143 ps rising and 351 ps
-       falling, GATE to Q 144 ps and 404 ps, and store_b's rising slew is
+       At ss_n40C_1v80 with 1 fF on Q, D to Q took 143 ps rising and 351 ps
+       falling, GATE to Q 144 ps and 404 ps, and store_b's rising slew was
        345 ps against 56 ps falling. The setup for a falling D (265 ps with a
        10% push-out at 100 fF) and the least GATE pulse for a falling Q
-       (331 ps) are about twice the rising ones.
+       (331 ps) were about twice the rising ones.
      - medium
-     - Not fixed yet. Widening both write pfets to 0.79 um on an edited copy of
-       the netlist gave 224 ps for the D to Q fall and 218 ps for the least
-       pulse, at 11% more leakage; it also speeds the data-in latch, so the
-       write-race bench must run again after it.
-     - The setup bench now steps D both ways (row 14). The published setup
-       and pulse width for both D senses wait for the sequential arcs
-       (``kuslice:arcs:*``).
+     - The write pfets are widened to 0.57 um, as far as the 10-site layout
+       allows (see the cell guide). At ss_125C_1v80 into 5 fF the D to Q fall
+       went from 407.3 ps to 315.8 ps and the rise from 216.6 ps to 223.3 ps
+       (``make pfet-study`` at aa2582e and at 1ab185b), and at tt the setup for
+       a falling D went from 162.3 ps (the run at 29a24b9) to 111.3 ps at 1 fF
+       (row 14). Leakage at tt 125 C rose from 0.174 nW to 0.189 nW. The
+       figures at ss_n40C_1v80 were not measured again, and the write-race
+       bench must run again once it exists.
+     - The setup bench, which steps D both ways (row 14), and the pfet
+       threshold study. The published setup and pulse width for both D senses
+       wait for the sequential arcs (``kuslice:arcs:*``).
    * - 31
      - A word line rises slowly. GCLK of wgate_1 driving 8 GATE pins (2.8 fF to
        3.0 fF each) and 15 fF of met1 has a 748 ps rising slew at
@@ -390,10 +394,11 @@ named.
    * - 33
      - The 14-transistor latbit_1 leaks 0.174 nW at tt 125 C (mean of its 6
        states, gmin 1e-15 S), 41% more than the 12-transistor cell's 0.124 nW,
-       which the plan's leakage figures still use.
+       which the plan's leakage figures still use. With the write pfets at
+       0.57 um (row 30) it leaks 0.189 nW.
      - low
      - None: the two added inverters are the purpose of the redraw. Macro
-       leakage estimates take 0.174 nW per bit.
+       leakage estimates take 0.189 nW per bit.
      - The report "pfet threshold study", and the Liberty leakage of latbit_1
        (``kuslice:liberty:*``).
    * - 34

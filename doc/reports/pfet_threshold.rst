@@ -2,8 +2,8 @@ pfet threshold study
 ====================
 
 Every pfet in the kuslice cells is sky130_fd_pr__pfet_01v8_hvt, because with the
-standard-threshold pfet_01v8 a cell leaks 13 nW to 25 nW at 125 C, which is too
-much for a storage array. The high-threshold pfet cuts that leakage by a factor of 145
+standard-threshold pfet_01v8 a cell leaks 13 nW to 29 nW at 125 C, which is too
+much for a storage array. The high-threshold pfet cuts that leakage by a factor of 150
 to 270 at 125 C and slows a rising output by 15% to 36% at equal width, so the pfets
 are widened where the row leaves room. This report gives the measurement of both
 forms on the extracted layouts.
@@ -99,40 +99,40 @@ The falling arcs are the same inputs in the other sense. latbit_1 is the
      - 1.004
    * - latbit_1
      - hvt
-     - 0.00674
-     - 0.00697
-     - 0.174
-     - 204.9
-     - 209.8
-     - 216.6
-     - 420.9
-     - 418.6
-     - 407.3
+     - 0.00620
+     - 0.00650
+     - 0.189
+     - 209.6
+     - 215.4
+     - 223.3
+     - 377.6
+     - 346.2
+     - 315.8
    * - latbit_1
      - standard
-     - 0.00463
-     - 0.201
-     - 25.3
-     - 173.4
-     - 180.4
-     - 188.5
-     - 343.7
-     - 330.0
-     - 312.8
+     - 0.00471
+     - 0.228
+     - 28.6
+     - 177.9
+     - 185.6
+     - 194.7
+     - 295.4
+     - 276.6
+     - 255.8
    * - latbit_1
      - ratio hvt/standard
-     - 1.457
-     - 0.035
-     - 0.0069
-     - 1.182
-     - 1.163
-     - 1.149
-     - 1.225
-     - 1.268
-     - 1.302
+     - 1.316
+     - 0.028
+     - 0.0066
+     - 1.178
+     - 1.160
+     - 1.147
+     - 1.278
+     - 1.252
+     - 1.235
 
 The falling output of nand3_1 is driven by nfets alone and is unchanged within 0.5%.
-The falling Q of latbit_1 is 23% to 30% slower with hvt pfets, because D falling
+The falling Q of latbit_1 is 24% to 28% slower with hvt pfets, because D falling
 first raises store_b through the two pfets of the write inverter before the output
 inverter pulls Q down.
 
@@ -183,21 +183,21 @@ now drawn. ebufn_2 does not invert, so its output-rising arc is A rising.
      - 1.167
    * - latbit_1
      - D rising to Q rising (GATE = 1)
-     - 216.6
-     - 188.5
-     - 1.149
+     - 223.3
+     - 194.7
+     - 1.147
    * - latbit_1
      - GATE rising to Q rising (D = 1, stored 0)
-     - 220.0
-     - 191.8
+     - 224.4
+     - 195.7
      - 1.147
 
 The rise of nand3_1, a22oi_1, ebufn_2 and wgate_1 grows by more than 15% at equal
 width. The pull-up pfets of a22oi_1 and ebufn_2 and the GCLK pfet of wgate_1 were
 already 0.79 um, the most that the row holds, so they stay as drawn. nand3_1 was
 widened, as the next section shows. latbit_1 was redrawn with 14 transistors and an
-output inverter of its own (0.79 um pfet, 0.42 um nfet), and its rise is within 15%
-of its standard form.
+output inverter of its own (0.79 um pfet, 0.42 um nfet) and with 0.57 um write
+pfets, and its rise is within 15% of its standard form.
 
 Widening
 --------
@@ -242,8 +242,8 @@ ratio was 1.366.
 
 The first run also measured the 12-transistor latbit_1, whose pfets were all 0.42 um
 and whose Q inverter also fed the hold stage. The 14-transistor cell with hvt pfets
-rises faster from D than that cell did with standard-threshold pfets, and about as
-fast from GATE. Its fall is slower. The cause of the slower fall was not traced.
+rises faster from D than that cell did with standard-threshold pfets, and within 4%
+as fast from GATE and in its fall.
 
 .. list-table::
    :header-rows: 1
@@ -253,13 +253,13 @@ fast from GATE. Its fall is slower. The cause of the slower fall was not traced.
      - 14 transistors, pfet_01v8_hvt (ps)
    * - D rising to Q rising
      - 241.2
-     - 216.6
+     - 223.3
    * - GATE rising to Q rising
      - 217.3
-     - 220.0
+     - 224.4
    * - D falling to Q falling
      - 301.4
-     - 407.3
+     - 315.8
 
 Hand check of the leakage
 -------------------------
@@ -326,7 +326,7 @@ At the default, the cell reports 7.5 times its leakage at 25 C.
 The run
 -------
 
-The figures come from this command, run from the repository root at commit aa2582e
+The figures come from this command, run from the repository root at commit 1ab185b
 on 2026-12-20, after drawing the cells with ``python3 -m kuslice.build --out build``
 and extracting the five cells with ``signoff extract`` (``make pfet-study`` does all
 three):
@@ -335,6 +335,6 @@ three):
 
    python3 benches/pfet_threshold/run.py --out build/pfet_threshold
 
-It ran 19 ngspice decks, three at a time on one thread each, in 74 s. The figures of
+It ran 19 ngspice decks, three at a time on one thread each, in 47 s. The figures of
 the standard-threshold nand3_1 at 0.64 um and of the 12-transistor latbit_1 come from
 the first run of the same command at commit 45fe54a.
