@@ -19,6 +19,7 @@ on.
      - 2 cores, d9e1060 (s)
      - 2 cores, ebb1f95 (s)
      - 2 cores, 35d5dc2 (s)
+     - 2 cores, edda1ea (s)
    * - install-debian
      - 13
      - 5
@@ -29,7 +30,9 @@ on.
      - 5
      - 7
      - 4
+     - 5
    * - check-tools
+     - 0
      - 0
      - 0
      - 0
@@ -49,6 +52,7 @@ on.
      - 8
      - 15
      - 11
+     - 8
    * - test (draw, pytest, block, characterise, signoff run)
      - 28
      - 33
@@ -59,6 +63,7 @@ on.
      - 87
      - 141
      - 293
+     - 280
    * - total
      - 50
      - 49
@@ -98,6 +103,7 @@ points.
 .. list-table::
    :header-rows: 1
 
+     - 293
    * - run
      - wall time
      - of it characterising
@@ -110,6 +116,9 @@ points.
    * - ``make lib JOBS=6`` on eight cores, beside other ngspice work
      - 1 min 9 s
      - 64 s
+   * - ``make lib`` on all eight cores (``nproc``), machine otherwise quiet, at edda1ea
+     - 1 min 3 s
+     - 58 s
 
 At tt, every delay and slew of the three cells was also run with a fixed 1 ps step
 (``python3 -m kuslice.characterise --fixed-step 1e-12``). The largest difference of
@@ -118,3 +127,6 @@ at 1.5 ns and the lightest load, 58.81 ps against 58.52 ps) and 1.09% for a slew
 (ebufn_2 TE_B to Z falling at 1.5 ns and the lightest load, 68.24 ps against
 67.49 ps). The mean differences were 0.03% and 0.09%, and the 1 ps run took about
 four times as long.
+
+In the two-core run at edda1ea the characteriser took 124 s and the block 22 s,
+and the test stage ran 280 pytest cases in 48 s.
