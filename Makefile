@@ -4,7 +4,7 @@ PYTHON ?= python3
 BUILD := build
 INSTALLED := $(BUILD)/.installed
 
-CHARACTERISED := kuslice__nand3_1 kuslice__a22oi_1 kuslice__ebufn_2
+CHARACTERISED := kuslice__latbit_1 kuslice__wgate_1 kuslice__nand3_1 kuslice__a22oi_1 kuslice__ebufn_2
 # ngspice processes at a time (default: nproc)
 JOBS ?=
 

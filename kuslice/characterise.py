@@ -22,7 +22,9 @@ LIMITS = ROOT / "signoff" / "kuslice.limits.toml"
 PORT_TABLE = ROOT / "data" / "cells.toml"
 KIT = "sky130"
 MODELS = Path("sky130A/libs.tech/combined/sky130.lib.spice")
-CELLS = ["kuslice__nand3_1", "kuslice__a22oi_1", "kuslice__ebufn_2"]
+CELLS = ["kuslice__latbit_1", "kuslice__wgate_1", "kuslice__nand3_1", "kuslice__a22oi_1", "kuslice__ebufn_2"]
+# Runs of a storage cell at one corner, against one side state of a combinational arc
+STORAGE_WEIGHT = 400
 
 # Index and thresholds
 SLEWS = (0.01e-9, 0.02305e-9, 0.05313e-9, 0.1225e-9, 0.2823e-9, 0.6507e-9, 1.5e-9)
@@ -913,7 +915,10 @@ def round_significant(value, digits):
 def characterise(cells, corners, out, jobs, steps_per_run=STEPS_PER_RUN, fixed_step=None, like=None):
     out = Path(out)
     # Start the cells with the most arc states first, so that no long run is left to the end
-    weight = {cell.name: sum(len(arc.sides) for arc in find_arcs(cell)) for cell in cells}
+    from .sequential import SequentialCharacteriser, storage
+    stored = {cell.name for cell in cells if storage(cell.name)}
+    weight = {cell.name: STORAGE_WEIGHT if cell.name in stored else sum(len(arc.sides) for arc in find_arcs(cell))
+              for cell in cells}
     pairs = sorted(((cell, corner) for corner in corners for cell in cells), key=lambda pair: -weight[pair[0].name])
     print(f"characterising {len(cells)} cells at {len(corners)} corners, {jobs} ngspice processes at a time",
           flush=True)
@@ -929,7 +934,10 @@ def characterise(cells, corners, out, jobs, steps_per_run=STEPS_PER_RUN, fixed_s
             if not path.is_file():
                 raise CharacteriseError(f"{path}: no run to follow")
             earlier = json.loads(path.read_text())
-        characteriser = Characteriser(cell, corner, folder, steps_per_run, fixed_step, like=earlier)
+        if cell.name in stored:
+            characteriser = SequentialCharacteriser(cell, corner, folder, steps_per_run, fixed_step)
+        else:
+            characteriser = Characteriser(cell, corner, folder, steps_per_run, fixed_step, like=earlier)
 
         def report(text):
             with lock:

@@ -28,6 +28,8 @@ BIAS = {"VGND": "VNB", "VPWR": "VPB"}
 DELAY_TEMPLATE = "delay_7x7"
 DISABLE_TEMPLATE = "delay_7"
 ENERGY_TEMPLATE = "energy_7x7"
+CONSTRAINT_TEMPLATE = "constraint_3x3"
+PULSE_TEMPLATE = "constraint_3"
 
 
 class PortTableError(ValueError):
@@ -127,6 +129,8 @@ def cell_text(name, row, area, drawn, result=None):
         if "clock_gate" in row and pin == row["clock_gate"]["enable"]:
             lines.append('            clock_gate_enable_pin : "true";')
         lines.extend(f"            {attribute};" for attribute in related)
+        if result:
+            lines.extend(constraint_text(pin, result))
         lines.append("        }")
 
     # Outputs
@@ -156,12 +160,12 @@ def _values(numbers, scale):
     return ", ".join(f"{value * scale:.6g}" for value in numbers)
 
 
-def table_text(kind, template, slews, loads, values, scale, indent):
+def table_text(kind, template, slews, loads, values, scale, indent, second_scale=1e12):
     lines = [f'{indent}{kind} ("{template}") {{', f'{indent}    index_1 ("{_values(slews, 1e9)}");']
     if loads is None:
         lines.append(f'{indent}    values ("{_values(values, scale)}");')
     else:
-        lines.append(f'{indent}    index_2 ("{_values(loads, 1e12)}");')
+        lines.append(f'{indent}    index_2 ("{_values(loads, second_scale)}");')
         rows = [f'"{_values(row, scale)}"' for row in values]
         lines.append(f"{indent}    values (" + f", \\\n{indent}        ".join(rows) + ");")
     lines.append(f"{indent}}}")
@@ -202,7 +206,7 @@ def output_text(pin, result):
     for arc in arcs:
         groups.setdefault((arc["pin"], arc["kind"]), []).append(arc)
     timing_types = {"combinational": "combinational", "enable": "three_state_enable",
-                    "disable": "three_state_disable"}
+                    "disable": "three_state_disable", "rising_edge": "rising_edge"}
     for (related, kind), members in groups.items():
         lines += ["            timing () {", f'                related_pin : "{related}";',
                   f'                timing_sense : "{members[0]["sense"]}";',
@@ -232,6 +236,27 @@ def output_text(pin, result):
     return lines
 
 
+def constraint_text(pin, result):
+    """Setup, hold and pulse-width groups of one input pin."""
+    lines = []
+    slews = result.get("constraint_slews", [])
+    for entry in result.get("constraints", []):
+        if entry["pin"] != pin:
+            continue
+        lines += ["            timing () {", f'                related_pin : "{entry["related"]}";']
+        if entry.get("related_output"):
+            lines.append(f'                related_output_pin : "{entry["related_output"]}";')
+        lines.append(f'                timing_type : "{entry["type"]}";')
+        if entry["type"] == "min_pulse_width":
+            lines += table_text(f"{entry['edge']}_constraint", PULSE_TEMPLATE, slews, None, entry["values"], 1e9,
+                                "                ")
+        else:
+            lines += table_text(f"{entry['edge']}_constraint", CONSTRAINT_TEMPLATE, slews, slews, entry["values"],
+                                1e9, "                ", second_scale=1e9)
+        lines.append("            }")
+    return lines
+
+
 def header_lines(table, sizes, results):
     undrawn = [cell for cell in table if cell not in sizes]
     source = " and the results of python3 -m kuslice.characterise" if results else ""
@@ -252,6 +277,14 @@ def header_lines(table, sizes, results):
             "/* the supply has fallen to a tenth of its value before the edge. Its transitions are zero, since */",
             "/* the next driver sets them. */",
         ]
+        if any("constraints" in result for result in results.values()):
+            lines += [
+                "/* Setup, hold and pulse width come from a bisection to 1 ps at the smallest and the largest load */",
+                "/* of the output's delay table, and the larger is given. The output must be right 5 ns after the */",
+                "/* closing edge, a new value with its delay grown by at most 10%, a kept value within 10% of the */",
+                "/* supply, and a disabled GCLK may rise by no more than 10% of the supply during CLK high. A latch's */",
+                "/* leakage with GATE low is taken with its inner node held at the stored level. */",
+            ]
         others = [cell for cell in table if cell not in results]
         lines.append(f"/* Interface entries only (pins, functions, clock gating, areas): {', '.join(others)}. */")
     else:
@@ -270,7 +303,24 @@ def template_lines(results):
     slews = next(iter(results.values()))["slews"]
     index = ", ".join(f"{slew * 1e9:g}" for slew in slews)
     loads = ", ".join(f"{0.001 * 2.5 ** at:.6g}" for at in range(len(slews)))
-    return [
+    lines = []
+    constraint_slews = next((result["constraint_slews"] for result in results.values() if "constraint_slews" in result),
+                            None)
+    if constraint_slews:
+        constraint_index = ", ".join(f"{slew * 1e9:g}" for slew in constraint_slews)
+        lines = [
+            f'    lu_table_template ("{CONSTRAINT_TEMPLATE}") {{',
+            "        variable_1 : related_pin_transition;",
+            "        variable_2 : constrained_pin_transition;",
+            f'        index_1 ("{constraint_index}");',
+            f'        index_2 ("{constraint_index}");',
+            "    }",
+            f'    lu_table_template ("{PULSE_TEMPLATE}") {{',
+            "        variable_1 : related_pin_transition;",
+            f'        index_1 ("{constraint_index}");',
+            "    }",
+        ]
+    return lines + [
         f'    lu_table_template ("{DELAY_TEMPLATE}") {{',
         "        variable_1 : input_net_transition;",
         "        variable_2 : total_output_net_capacitance;",

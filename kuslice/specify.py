@@ -23,6 +23,17 @@ def _name(value):
     return str(value).strip('"')
 
 
+CONSTRAINT_AT = 1
+
+
+def constraint_entry(table):
+    """The middle entry of a constraint table, at the middle related slew (and constrained slew)."""
+    values = table.get_array("values")
+    if values.shape[0] == 1:
+        return float(values[0][CONSTRAINT_AT])
+    return float(values[CONSTRAINT_AT][CONSTRAINT_AT])
+
+
 def entry(table):
     """The entry at the third input slew and the fourth load, or at the third slew of a table over slew alone."""
     values = table.get_array("values")
@@ -47,6 +58,15 @@ def read_delays(path):
             for timing in pin.get_groups("timing"):
                 kind = _name(timing["timing_type"] or "combinational")
                 arc = found.setdefault((_name(timing["related_pin"]), _name(pin.args[0])), {}).setdefault(kind, {})
+                if kind.startswith(("setup", "hold", "min_pulse_width")):
+                    for edge in ("rise", "fall"):
+                        table = timing.get_group(f"{edge}_constraint")
+                        if table is not None:
+                            arc[edge] = constraint_entry(table)
+                    if not arc:
+                        raise SpecifyError(f"{path}: {_name(cell.args[0])} {_name(pin.args[0])} has no constraint"
+                                           f" table in its {kind}")
+                    continue
                 for edge in ("rise", "fall"):
                     table = timing.get_group(f"cell_{edge}")
                     if table is None:
@@ -63,10 +83,34 @@ def _ns(value):
     return f"{max(0.0, value):.3f}"
 
 
+def _limit(value):
+    return f"{value:.3f}"
+
+
 def specify_lines(delays, indent="    "):
-    lines = []
+    lines, checks = [], []
     for (related, output), kinds in delays.items():
-        if "combinational" in kinds:
+        setup = next((kind for kind in kinds if kind.startswith("setup")), None)
+        hold = next((kind for kind in kinds if kind.startswith("hold")), None)
+        if setup or hold:
+            if not (setup and hold):
+                raise SpecifyError(f"{output} against {related}: a setup needs its hold and a hold its setup")
+            clock = "negedge" if setup.endswith("falling") else "posedge"
+            checks.append(f"{indent}    $setuphold({clock} {related}, {output}, {_limit(max(kinds[setup].values()))},"
+                          f" {_limit(max(kinds[hold].values()))});")
+            continue
+        if "min_pulse_width" in kinds:
+            for edge, width in kinds["min_pulse_width"].items():
+                checks.append(f"{indent}    $width({'posedge' if edge == 'rise' else 'negedge'} {related},"
+                              f" {_limit(width)});")
+            continue
+        if "rising_edge" in kinds:
+            arc = kinds["rising_edge"]
+            data = next((pin for (other, out), found in delays.items() if out == output and other != related
+                         and "combinational" in found), None)
+            target = f"({output} +: {data})" if data else output
+            lines.append(f"{indent}    (posedge {related} => {target}) = ({_ns(arc['rise'])}, {_ns(arc['fall'])});")
+        elif "combinational" in kinds:
             arc = kinds["combinational"]
             lines.append(f"{indent}    ({related} => {output}) = ({_ns(arc['rise'])}, {_ns(arc['fall'])});")
         elif "three_state_enable" in kinds and "three_state_disable" in kinds:
@@ -76,7 +120,7 @@ def specify_lines(delays, indent="    "):
             lines.append(f"{indent}    ({related} => {output}) = ({', '.join(_ns(value) for value in values)});")
         else:
             raise SpecifyError(f"{related} to {output}: timing types {', '.join(kinds)} have no specify form here")
-    return lines
+    return lines + checks
 
 
 def rewrite(text, delays, source):
@@ -90,6 +134,9 @@ def rewrite(text, delays, source):
              f"{indent}// each the table entry at input slew 0.05313 ns and the fourth load"]
     if any("three_state_disable" in kinds for kinds in delays.values()):
         lines.append(f"{indent}// (for three-state disable, whose table has no load, the entry at that slew)")
+    if any(kind.startswith(("setup", "min_pulse")) for kinds in delays.values() for kind in kinds):
+        lines.append(f"{indent}// and each timing check the middle entry of its table (both slews 0.1225 ns),"
+                     f" the larger of rise and fall")
     lines += [f"{indent}specify", *specify_lines(delays, indent), f"{indent}endspecify"]
     return text[:match.start()] + "\n".join(lines) + text[match.end():]
 

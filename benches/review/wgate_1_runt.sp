@@ -1,10 +1,10 @@
 kuslice__wgate_1 runt pulse on GCLK
 .lib MODELS tt
-.include kuslice__wgate_1.cdl
+.include kuslice__wgate_1.spice
 .option seed=1
 .temp 25
 
-* drive the cell at 1.8 V
+* drive the extracted cell at 1.8 V
 vpwr vpwr 0 1.8
 vgnd vgnd 0 0
 vgate gate 0 pulse(1.8 0 0.5n 50p 50p 10n 20n)
