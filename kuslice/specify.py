@@ -106,7 +106,7 @@ def specify_lines(delays, indent="    "):
             continue
         if "rising_edge" in kinds:
             arc = kinds["rising_edge"]
-            data = next((pin for (other, out), found in delays.items() if out == output and other != related
+            data = next((other for (other, out), found in delays.items() if out == output and other != related
                          and "combinational" in found), None)
             target = f"({output} +: {data})" if data else output
             lines.append(f"{indent}    (posedge {related} => {target}) = ({_ns(arc['rise'])}, {_ns(arc['fall'])});")
