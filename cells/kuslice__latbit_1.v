@@ -25,11 +25,14 @@ module kuslice__latbit_1 (
 
     assign Q = stored;
 
-    // Zero delays until make views writes them from the typical Liberty
+    // make views writes these delays from views/kuslice__tt_025C_1v80.lib,
+    // each the table entry at input slew 0.05313 ns and the fourth load
+    // and each timing check the middle entry of its table (both slews 0.1225 ns), the larger of rise and fall
     specify
-        (D => Q) = (0:0:0, 0:0:0);
-        (posedge GATE => (Q +: D)) = (0:0:0, 0:0:0);
-        $setuphold(negedge GATE, D, 0, 0);
+        (D => Q) = (0.173, 0.282);
+        (posedge GATE => (Q +: D)) = (0.173, 0.323);
+        $setuphold(negedge GATE, D, 0.138, -0.074);
+        $width(posedge GATE, 0.205);
     endspecify
 
 endmodule

@@ -25,10 +25,13 @@ module kuslice__wgate_1 (
 
     assign GCLK = CLK & enable;
 
-    // Zero delays until make views writes them from the typical Liberty
+    // make views writes these delays from views/kuslice__tt_025C_1v80.lib,
+    // each the table entry at input slew 0.05313 ns and the fourth load
+    // and each timing check the middle entry of its table (both slews 0.1225 ns), the larger of rise and fall
     specify
-        (CLK => GCLK) = (0:0:0, 0:0:0);
-        $setuphold(posedge CLK, GATE, 0, 0);
+        (CLK => GCLK) = (0.162, 0.186);
+        $width(negedge CLK, 0.268);
+        $setuphold(posedge CLK, GATE, 0.297, -0.071);
     endspecify
 
 endmodule

@@ -60,8 +60,7 @@ def read_delays(path):
                 arc = found.setdefault((_name(timing["related_pin"]), _name(pin.args[0])), {}).setdefault(kind, {})
                 if kind.startswith(("setup", "hold", "min_pulse_width")):
                     for edge in ("rise", "fall"):
-                        table = timing.get_group(f"{edge}_constraint")
-                        if table is not None:
+                        for table in timing.get_groups(f"{edge}_constraint"):
                             arc[edge] = constraint_entry(table)
                     if not arc:
                         raise SpecifyError(f"{path}: {_name(cell.args[0])} {_name(pin.args[0])} has no constraint"

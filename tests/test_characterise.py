@@ -386,7 +386,7 @@ def test_committed_liberty_holds_tables_for_the_characterised_cells(corner):
             assert loads and all(load == pytest.approx(float(pin["max_capacitance"])) for load in loads)
         print(f"{corner} {name}: {len(cell.get_groups('leakage_power'))} leakage states,"
               f" default {float(cell['cell_leakage_power']) * 1e3:.4g} pW")
-    assert not cells["kuslice__wgate_1"].get_groups("leakage_power")
+    assert len(cells["kuslice__wgate_1"].get_groups("leakage_power")) == 6
 
 
 def test_each_specify_delay_is_the_named_table_entry():
@@ -405,6 +405,8 @@ def test_each_specify_delay_is_the_named_table_entry():
             for timing in timings:
                 kind = str(timing["timing_type"]).strip('"')
                 related = str(timing["related_pin"]).strip('"')
+                if timing.get_group("cell_rise") is None:
+                    continue
                 for edge in ("rise", "fall"):
                     table = timing.get_group(f"cell_{edge}").get_array("values")
                     value = table[0][specify.SLEW_AT] if table.shape[0] == 1 else table[specify.SLEW_AT][specify.LOAD_AT]

@@ -173,3 +173,118 @@ def test_specify_writes_setuphold_and_width():
     assert "        $width(posedge GATE, 0.095);" in lines
     with pytest.raises(specify.SpecifyError, match="a setup needs its hold"):
         specify.specify_lines({("CLK", "GATE"): {"setup_rising": {"rise": 0.1}}})
+
+
+# The committed Liberty and Verilog
+
+
+def committed(corner):
+    library = parse_liberty((ROOT / "views" / f"kuslice__{corner}.lib").read_text())
+    return {str(cell.args[0]).strip('"'): cell for cell in library.get_groups("cell")}
+
+
+def pin_of(cell, name):
+    return next(pin for pin in cell.get_groups("pin") if str(pin.args[0]).strip('"') == name)
+
+
+def timing_of(pin, kind):
+    return next(timing for timing in pin.get_groups("timing") if str(timing["timing_type"]).strip('"') == kind)
+
+
+CHECKS = {"kuslice__latbit_1": ("D", "GATE", "falling", "rise"), "kuslice__wgate_1": ("GATE", "CLK", "rising", "fall")}
+
+
+@pytest.mark.parametrize("corner", ["tt_025C_1v80", "ss_125C_1v80", "ss_n40C_1v80"])
+@pytest.mark.parametrize("name", list(CHECKS))
+def test_committed_liberty_holds_setup_hold_and_pulse_width(corner, name):
+    data, clock, edge, pulse_edge = CHECKS[name]
+    cell = committed(corner)[name]
+    for kind in ("setup", "hold"):
+        timing = timing_of(pin_of(cell, data), f"{kind}_{edge}")
+        assert str(timing["related_pin"]).strip('"') == clock
+        for sense in ("rise", "fall"):
+            values = timing.get_group(f"{sense}_constraint").get_array("values")
+            print(f"{corner} {name} {kind} {sense}: {values.round(4).tolist()} ns")
+            assert values.shape == (3, 3)
+            assert (abs(values) < 2.5).all()
+    pulse = timing_of(pin_of(cell, clock), "min_pulse_width")
+    widths = pulse.get_group(f"{pulse_edge}_constraint").get_array("values")[0]
+    print(f"{corner} {name} least {clock} pulse: {widths.round(4).tolist()} ns")
+    assert (widths > 0).all()
+
+
+def test_verilog_timing_checks_are_the_middle_entries():
+    cells = committed("tt_025C_1v80")
+    for name, (data, clock, edge, pulse_edge) in CHECKS.items():
+        text = (ROOT / "cells" / f"{name}.v").read_text()
+        setup, hold = (max(timing_of(pin_of(cells[name], data), f"{kind}_{edge}").get_group(f"{sense}_constraint")
+                           .get_array("values")[1][1] for sense in ("rise", "fall")) for kind in ("setup", "hold"))
+        width = timing_of(pin_of(cells[name], clock), "min_pulse_width").get_group(
+            f"{pulse_edge}_constraint").get_array("values")[0][1]
+        clock_edge = "negedge" if edge == "falling" else "posedge"
+        pulse = "posedge" if pulse_edge == "rise" else "negedge"
+        expected = [f"$setuphold({clock_edge} {clock}, {data}, {setup:.3f}, {hold:.3f});",
+                    f"$width({pulse} {clock}, {width:.3f});"]
+        print(name, expected)
+        for line in expected:
+            assert line in text
+
+
+# A second simulation of one setup
+
+
+def test_latbit_setup_by_a_sweep_in_5_ps_steps(tmp_path):
+    import string
+    import subprocess
+    netlist = ROOT / "build" / "extracted" / "kuslice__latbit_1.spice"
+    assert netlist.is_file(), f"{netlist} missing: run make extract"
+    cell = committed("tt_025C_1v80")["kuslice__latbit_1"]
+    stated = timing_of(pin_of(cell, "D"), "setup_falling").get_group("rise_constraint").get_array("values")[1][1]
+    loads = [timing.get_group("cell_rise").get_array("index_2")[0] for timing in pin_of(cell, "Q").get_groups("timing")
+             if str(timing["related_pin"]).strip('"') == "D"][0]
+    slew = sequential.CONSTRAINT_SLEWS[1]
+    deck = tmp_path / "latbit_setup_sweep.sp"
+    deck.write_text(string.Template((CASES / "latbit_setup_sweep.sp").read_text()).safe_substitute(
+        models=characterise.models_path(), latbit=netlist, ramp=f"{characterise.ramp_time(slew):.6g}",
+        loads=f"{loads[0] * 1e-12:.6g} {loads[-1] * 1e-12:.6g}"))
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
+    print("running ngspice on latbit_setup_sweep.sp", flush=True)
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True, timeout=900)
+    assert done.returncode == 0, done.stdout[-2000:]
+    values = characterise.read_values(done.stdout, ["sweep_setup_ps"], "latbit_setup_sweep.sp")
+    swept = values["sweep_setup_ps"] * 1e-12
+    print(f"latbit_1 setup of a rising D at GATE and D slews {slew * 1e9:g} ns: bisection {stated * 1e3:.1f} ps,"
+          f" 5 ps sweep {swept * 1e12:.1f} ps")
+    assert abs(swept - stated * 1e-9) <= 10e-12
+
+
+# Liberty from a saved result
+
+
+def test_liberty_of_a_latch_from_a_saved_result(tmp_path):
+    from kuslice import liberty
+    folder = tmp_path / "char" / "tt_025C_1v80"
+    folder.mkdir(parents=True)
+    shutil.copy(CASES / "result_latbit_tt.json", folder / "kuslice__latbit_1.json")
+    limits = tmp_path / "tt.limits.toml"
+    text = (ROOT / "signoff" / "kuslice.limits.toml").read_text()
+    limits.write_text(text.split("[[corner]]")[0] + "[[corner]]" + text.split("[[corner]]")[1])
+    path = liberty.write_libraries(ROOT / "views" / "kuslice.lef", tmp_path / "lib", limits=limits,
+                                   characterised=tmp_path / "char")[0]
+    text = path.read_text()
+    assert "a disabled GCLK may rise by no more than 10% of the supply" in text
+    library = parse_liberty(text)
+    templates = {str(group.args[0]).strip('"') for group in library.get_groups("lu_table_template")}
+    assert {"constraint_3x3", "constraint_3"} <= templates
+    cell = next(cell for cell in library.get_groups("cell") if str(cell.args[0]).strip('"') == "kuslice__latbit_1")
+    q = pin_of(cell, "Q")
+    kinds = sorted(str(timing["timing_type"]).strip('"') for timing in q.get_groups("timing"))
+    assert kinds == ["combinational", "rising_edge"]
+    setup = timing_of(pin_of(cell, "D"), "setup_falling").get_group("rise_constraint")
+    assert setup.get_array("index_1")[0].tolist() == pytest.approx([0.01, 0.1225, 1.5])
+    import json
+    result = json.loads((CASES / "result_latbit_tt.json").read_text())
+    entry = next(entry for entry in result["constraints"] if entry["type"] == "setup_falling" and entry["edge"] == "rise")
+    assert setup.get_array("values")[2][0] == pytest.approx(entry["values"][2][0] * 1e9, rel=1e-5)
+    whens = sorted(str(group["when"]).strip('"') for group in cell.get_groups("leakage_power"))
+    assert "!D&!GATE&Q" in whens and len(whens) == 6
