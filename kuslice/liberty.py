@@ -237,22 +237,25 @@ def output_text(pin, result):
 
 
 def constraint_text(pin, result):
-    """Setup, hold and pulse-width groups of one input pin."""
+    """Setup, hold and pulse-width groups of one input pin, rise and fall in one group."""
     lines = []
     slews = result.get("constraint_slews", [])
+    groups = {}
     for entry in result.get("constraints", []):
-        if entry["pin"] != pin:
-            continue
-        lines += ["            timing () {", f'                related_pin : "{entry["related"]}";']
-        if entry.get("related_output"):
-            lines.append(f'                related_output_pin : "{entry["related_output"]}";')
-        lines.append(f'                timing_type : "{entry["type"]}";')
-        if entry["type"] == "min_pulse_width":
-            lines += table_text(f"{entry['edge']}_constraint", PULSE_TEMPLATE, slews, None, entry["values"], 1e9,
-                                "                ")
-        else:
-            lines += table_text(f"{entry['edge']}_constraint", CONSTRAINT_TEMPLATE, slews, slews, entry["values"],
-                                1e9, "                ", second_scale=1e9)
+        if entry["pin"] == pin:
+            groups.setdefault((entry["related"], entry["type"]), []).append(entry)
+    for (related, kind), entries in groups.items():
+        lines += ["            timing () {", f'                related_pin : "{related}";']
+        if entries[0].get("related_output"):
+            lines.append(f'                related_output_pin : "{entries[0]["related_output"]}";')
+        lines.append(f'                timing_type : "{kind}";')
+        for entry in sorted(entries, key=lambda entry: entry["edge"] != "rise"):
+            if kind == "min_pulse_width":
+                lines += table_text(f"{entry['edge']}_constraint", PULSE_TEMPLATE, slews, None, entry["values"], 1e9,
+                                    "                ")
+            else:
+                lines += table_text(f"{entry['edge']}_constraint", CONSTRAINT_TEMPLATE, slews, slews,
+                                    entry["values"], 1e9, "                ", second_scale=1e9)
         lines.append("            }")
     return lines
 

@@ -381,6 +381,8 @@ def test_committed_liberty_holds_tables_for_the_characterised_cells(corner):
             if str(pin["direction"]).strip('"') == "input":
                 assert float(pin["rise_capacitance"]) > 0 and float(pin["fall_capacitance"]) > 0
                 continue
+            if str(pin["direction"]).strip('"') == "internal":
+                continue
             loads = [timing.get_group("cell_rise").get_array("index_2")[0][-1] for timing in pin.get_groups("timing")
                      if timing.get_group("cell_rise")["index_2"] is not None]
             assert loads and all(load == pytest.approx(float(pin["max_capacitance"])) for load in loads)
