@@ -20,6 +20,19 @@ let d1 = dmid + ramp / 2
 alter @vd[pwl] = [ 0 0 $&d0 0 $&d1 1.8 1 1.8 ]
 let worst = -1
 
+* declare every vector before the first run, since destroy all removes those made in a run's plot
+let base = 0
+let offset = 0
+let least = 0
+let going = 0
+let gmid = 0
+let g0 = 0
+let g1 = 0
+let stop = 0
+let at = 0
+let base_ps = 0
+let least_ps = 0
+
 foreach load $loads
   alter cq = $load
 
@@ -31,7 +44,7 @@ foreach load $loads
   alter @vgate[pwl] = [ 0 1.8 $&g0 1.8 $&g1 0 1 0 ]
   tran 5p $&stop 0 5p
   meas tran tq when v(q)=0.9 rise=last
-  let reference = tq - dmid
+  let base = tq - dmid
   destroy all
 
   * step the offset down until Q is wrong or late by more than 10%
@@ -50,7 +63,7 @@ foreach load $loads
     let going = 0
     if qend gt 1.62
       meas tran tq when v(q)=0.9 rise=last
-      if tq - dmid le 1.1 * reference
+      if tq - dmid le 1.1 * base
         let least = offset
         let offset = offset - 5p
         let going = 1
@@ -59,8 +72,8 @@ foreach load $loads
     destroy all
   end
   let least_ps = least * 1e12
-  let reference_ps = reference * 1e12
-  echo "reference_ps_$load = $&reference_ps"
+  let base_ps = base * 1e12
+  echo "base_delay_ps_$load = $&base_ps"
   echo "sweep_setup_ps_$load = $&least_ps"
   if least gt worst
     let worst = least
