@@ -407,7 +407,7 @@ def test_each_specify_delay_is_the_named_table_entry():
             for timing in timings:
                 kind = str(timing["timing_type"]).strip('"')
                 related = str(timing["related_pin"]).strip('"')
-                if timing.get_group("cell_rise") is None:
+                if not timing.get_groups("cell_rise"):
                     continue
                 for edge in ("rise", "fall"):
                     table = timing.get_group(f"cell_{edge}").get_array("values")
