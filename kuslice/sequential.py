@@ -192,9 +192,6 @@ class SequentialCharacteriser(Characteriser):
         stop = whole_picoseconds(middle + ramp / 2 + settle_time(load, self.drive.get(self.out)))
         return Sequence(start, tuple(edges), load, stop), middle, window
 
-    def run_sequence(self, sequence, what):
-        return self.transient(sequence, what)
-
     def table_point(self, pin, output_rising, slew, load, side=None):
         sequence, middle, window = self.arc_sequence(pin, output_rising, slew, load, side)
         what = (f"{pin} -> {self.out} {'rise' if output_rising else 'fall'}"
@@ -202,7 +199,7 @@ class SequentialCharacteriser(Characteriser):
                 + f" at slew {slew * 1e9:.4g} ns, load {load * 1e15:.4g} fF")
         stop = sequence.stop
         for attempt in range(RETRIES + 1):
-            wave = after(self.run_sequence(Sequence(sequence.start, sequence.edges, load, stop), what), window)
+            wave = after(self.transient(Sequence(sequence.start, sequence.edges, load, stop), what), window)
             arc = _Edge(pin, self.out, bool(output_rising))
             try:
                 return self.measure(arc, _Timing(middle, load), wave, what)
@@ -291,19 +288,15 @@ class SequentialCharacteriser(Characteriser):
         start[pin] = int(not rising)
         sequence = Sequence(tuple(start.items()), ((pin, middle, rising, CAPACITANCE_SLEW),), load,
                             whole_picoseconds(middle + ramp / 2 + settle_time(load, self.drive.get(self.out))))
-        wave = self.run_sequence(sequence, f"{pin} {'rise' if rising else 'fall'} alone")
+        wave = self.transient(sequence, f"{pin} {'rise' if rising else 'fall'} alone")
         current = [-value for value in wave[f"i:{pin}"]]
         return abs(integral(wave.times, [value - current[-1] for value in current]))
 
     # Constraints
 
-    def reference_delay(self, measure):
-        """The delay with every edge far apart."""
-        return measure(None)
-
     def outcome(self, sequence, what, expected, measured_from, runt_after=None, runt_until=None):
-        """(right at the end, the output's delay from measured_from or None, its peak between the runt limits)."""
-        wave = self.run_sequence(sequence, what)
+        """(right at the end, the output's delay from measured_from or None, its samples between the runt limits)."""
+        wave = self.transient(sequence, what)
         volts = wave[f"v:{self.out}"]
         vdd = self.vdd
         right = abs(volts[-1] - vdd * expected) < RIGHT_SHARE * vdd
@@ -319,7 +312,7 @@ class SequentialCharacteriser(Characteriser):
 
     def latch_setup(self, data_rising, clock_slew, data_slew, load):
         """D edge at offset before GATE falls; Q must take the new value with at most 10% more delay."""
-        data_ramp, clock_ramp, gap = ramp_time(data_slew), ramp_time(clock_slew), self.gap(load)
+        data_ramp, clock_ramp = ramp_time(data_slew), ramp_time(clock_slew)
         new = int(data_rising)
 
         def run(offset):
