@@ -23,7 +23,8 @@ where noted), with 20% to 80% slews of 50 ps unless a row says otherwise, and a
 word line of wgate_1 driving 8 latbit_1 GATE pins and 15 fF of met1. Its decks
 were run outside the project and are not kept here. A row whose part is not built
 yet says so, and its part is held open by the row of ``signoff/pending`` that is
-named.
+named. Rows 36 and 37 come with the sequential characterisation, from its own
+runs.
 
 .. list-table::
    :header-rows: 1
@@ -136,11 +137,21 @@ named.
      - In every disabled cycle GCLK must stay below 10% of the supply throughout
        CLK high, in the setup and hold search of wgate_1 and for every unselected
        GCLK in the macro's WE and WA setup and hold.
-     - Not covered yet (``kuslice:arcs:*``, ``rf16x8:*``). The schematic run
-       ``benches/review/wgate_1_runt.sp`` (tt, 25 C, 5 fF on GCLK) found no window:
-       GCLK ends low and peaks below 0.18 V from the same GATE-to-CLK offset
-       (121.8 ps), and the highest peak of a run that ended low was 3.2 mV. The
-       rule is kept because other corners and the layout are not simulated yet.
+     - The characteriser's setup and hold search of wgate_1 applies the rule
+       (``tests/test_sequential.py``: a runt of 0.181 V fails and one of 0.179 V
+       passes), and signoff's setup, hold and pulse items of wgate_1 pass at the
+       three CI corners. The macro's unselected GCLK check is not covered yet
+       (``rf16x8:*``). The schematic run of ``benches/review/wgate_1_runt.sp``
+       (tt, 25 C, 5 fF on GCLK) found no window at 121.8 ps. On the extracted
+       cell with hvt pfets, ``benches/review/run.sh wgate_1_runt`` at commit
+       ab54cae gives the offset from which GCLK ends low, and the one from which
+       its peak stays below 0.18 V, as 233.5 and 233.5 ps at tt, 310.8 and
+       310.8 ps at ss_125C_1v80, and 321.6 and 321.7 ps at ss_n40C_1v80. At
+       ss_n40C_1v80 that leaves a window of 0.16 ps in which GCLK ends low but
+       peaks at 0.87 V, a miss of the rule that is listed here. The published
+       setup of GATE falling (the disabled cycle, at 0.01 ns slews) is 224.6 ps
+       at tt, 304.7 ps at ss_125C_1v80 and 314.5 ps at ss_n40C_1v80, and it
+       grows with slew (369.1 ps with GATE at 0.1225 ns at ss_n40C_1v80).
    * - 14
      - The latbit_1 feedback inverter reads Q, the loaded output pin. With a heavy
        Q load, store_b flips and GATE falls, the feedback turns on while Q is still
@@ -148,7 +159,13 @@ named.
      - high
      - latbit_1 setup and the minimum GATE pulse width are measured and published
        with Q at its Liberty max_capacitance.
-     - The published setup waits for the characteriser (``kuslice:arcs:*``).
+     - The characteriser bisects the setup at the smallest and the largest load
+       of Q's delay table (0.46 fF and 112.4 fF at tt) and publishes the larger.
+       At tt with 0.01 ns slews it finds 71.3 ps and 72.3 ps for a rising D and
+       113.3 ps and 134.8 ps for a falling D, and with 0.1225 ns slews 137.7 ps
+       and 134.8 ps, and 110.4 ps and 130.9 ps; signoff's setup items pass at
+       every corner. Its criterion also bounds the delay push-out to 10%, which
+       the bench below does not.
        The run ``benches/review/latbit_1_setup_load.sp`` on the extracted
        12-transistor latbit_1 (tt, 25 C) showed the case: the least D-to-GATE
        offset that still captures a rising D was 74 ps at 1 fF of Q load, 138 ps
@@ -365,9 +382,9 @@ named.
        (row 14). Leakage at tt 125 C rose from 0.174 nW to 0.189 nW. The
        figures at ss_n40C_1v80 were not measured again, and the write-race
        bench must run again once it exists.
-     - The setup bench, which steps D both ways (row 14), and the pfet
-       threshold study. The published setup and pulse width for both D senses
-       wait for the sequential arcs (``kuslice:arcs:*``).
+     - The setup bench, which steps D both ways (row 14), the pfet threshold
+       study, and the published setup, hold and pulse width of latbit_1 for both
+       D senses, which signoff's arcs items check at every corner.
    * - 31
      - A word line rises slowly. GCLK of wgate_1 driving 8 GATE pins (2.8 fF to
        3.0 fF each) and 15 fF of met1 has a 748 ps rising slew at
@@ -390,7 +407,9 @@ named.
      - None for the macro, where the far bit's hold on the real word line is
        -45 ps to -171 ps from its own GATE. The setup and hold tables must reach
        the 1.5 ns GATE slew for both D senses.
-     - Not covered yet (``kuslice:arcs:*``).
+     - The setup and hold tables of latbit_1 run to a 1.5 ns GATE slew for both
+       D senses (at tt a rising D needs 902.3 ps of setup there), and signoff's
+       setup and hold items pass at every corner.
    * - 33
      - The 14-transistor latbit_1 leaks 0.174 nW at tt 125 C (mean of its 6
        states, gmin 1e-15 S), 41% more than the 12-transistor cell's 0.124 nW,
@@ -399,8 +418,8 @@ named.
      - low
      - None: the two added inverters are the purpose of the redraw. Macro
        leakage estimates take 0.189 nW per bit.
-     - The report "pfet threshold study", and the Liberty leakage of latbit_1
-       (``kuslice:liberty:*``).
+     - The report "pfet threshold study", and the Liberty leakage of latbit_1,
+       which signoff's arcs items check.
    * - 34
      - D toggling while GATE is low drives the floating write nodes beyond the
        rails through the D devices next to store_b: write_p reaches 2.46 V at
@@ -422,3 +441,30 @@ named.
      - The write-race margin is data arrival minus the far latch's bisected hold
        on the real word line.
      - Not covered yet (the write-race bench of ``rf16x8:*``).
+   * - 36
+     - A setup or hold bisected at a heavy load alone comes out too small,
+       because the 10% delay allowance grows with the delay. In the
+       characteriser's runs the heavy load alone would have published, for
+       wgate_1's enabled-cycle setup at 0.01 ns slews, 76.2 ps where the light
+       load needs 187.5 ps at tt (155.3 ps against 278.3 ps at ss_125C_1v80),
+       and for latbit_1's rising-D setup with a 1.5 ns GATE slew at
+       ss_125C_1v80, 668.0 ps where 989.3 ps is needed.
+     - high
+     - Every setup, hold and pulse width is bisected at the smallest and the
+       largest load of the output's delay table, and the larger is published.
+     - ``tests/test_sequential.py`` (unequal values in both orders), and
+       signoff's setup and hold items of latbit_1 and wgate_1 at every corner.
+   * - 37
+     - A GATE pulse width found only until the value is stored is too short.
+       For latbit_1 at tt with a 0.01 ns GATE slew and Q falling into the heavy
+       load, a deck run outside the project (not kept here) found the value
+       stored from 158.6 ps of GATE high, where GATE to Q
+       takes 1286.6 ps against 880.2 ps when settled (46% more); at
+       ss_125C_1v80, 209.2 ps gives 1650.6 ps against 1135.7 ps.
+     - high
+     - The pulse width is bisected with the setup criterion: the right value
+       and a delay within 10%, at both loads. The published widths are 187.8 ps
+       at tt and 255.9 ps at ss_125C_1v80.
+     - Signoff's pulse items of latbit_1 and wgate_1 at every corner (the cell
+       works at the published width and is disturbed 30% short of it), and
+       ``tests/test_sequential.py``.

@@ -10,7 +10,7 @@ two always agree.
 The first product is a 16-word by 8-bit register file with one write port and one
 read port. It is not built yet. This release holds the geometry core, the row
 template, the five central cells with the tap and fill cells, a routed block of
-those cells, and Liberty tables for nand3_1, a22oi_1 and ebufn_2.
+those cells, and Liberty tables for the five central cells.
 
 ## Setting up
 
@@ -84,7 +84,7 @@ the met1 that wgate_1 and ebufn_2 hold inside the cell.
 ## Views
 
 `make` writes the GDS and `.mag` of every drawn cell and the library LEF into
-`build/`. `make lib` extracts nand3_1, a22oi_1 and ebufn_2 with `signoff extract`,
+`build/`. `make lib` extracts the five central cells with `signoff extract`,
 characterises them with ngspice at the three corners of the limits file
 (`python3 -m kuslice.characterise`) and writes one Liberty file for each corner into
 `build/lib/`. `make views` copies the LEF and Liberty over the committed ones in
@@ -102,8 +102,15 @@ slew reaches 1.5 ns. The files also hold rise and fall pin capacitances, the
 capacitance of ebufn_2's Z with the driver off, the three-state enable and disable
 arcs of ebufn_2, leakage for every `when` state from all supplies at gmin 1e-15 S,
 and internal power per arc. The Liberty header states these thresholds and the gmin.
-latbit_1 and wgate_1 keep their interface entries (pins, functions, the latch, the
-clock gate and the areas) until their sequential arcs are characterised, and a cell
+latbit_1 has its D to Q and GATE to Q tables, and wgate_1 is a
+`clock_gating_integrated_cell` of type `latch_posedge` with its CLK to GCLK tables.
+Their setup and hold (D against GATE falling, GATE against CLK rising) are tables of
+clock slew by data slew, and their least pulse widths (GATE high, CLK low) tables of
+slew. Each is found by bisection until the output is right 5 ns after the closing
+edge and its delay has grown by at most 10%, at the smallest and the largest load
+of the output's delay table, and the larger result is published. For wgate_1 a
+disabled cycle must also keep GCLK below 10% of the supply while CLK is high. The
+Verilog `specify` blocks carry `$setuphold` and `$width` from the tt Liberty. A cell
 that is not drawn yet gets its planned width as its area, as the header says.
 `tests/test_characterise.py` compares one figure of each kind that sign-off does not
 simulate again with a hand calculation or a second simulation.
