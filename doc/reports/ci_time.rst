@@ -20,6 +20,7 @@ on.
      - 2 cores, ebb1f95 (s)
      - 2 cores, 35d5dc2 (s)
      - 2 cores, edda1ea (s)
+     - 2 cores, 2d28d3c (s)
    * - install-debian
      - 13
      - 5
@@ -31,7 +32,9 @@ on.
      - 7
      - 4
      - 5
+     - 4
    * - check-tools
+     - 0
      - 0
      - 0
      - 0
@@ -53,6 +56,7 @@ on.
      - 15
      - 11
      - 8
+     - 9
    * - test (draw, pytest, block, characterise, signoff run)
      - 28
      - 33
@@ -64,6 +68,7 @@ on.
      - 141
      - 293
      - 280
+     - 1033
    * - total
      - 50
      - 49
@@ -104,6 +109,7 @@ points.
    :header-rows: 1
 
      - 293
+     - 1046
    * - run
      - wall time
      - of it characterising
@@ -130,3 +136,11 @@ four times as long.
 
 In the two-core run at edda1ea the characteriser took 124 s and the block 22 s,
 and the test stage ran 280 pytest cases in 48 s.
+
+From 2d28d3c on, ``make lib`` also characterises latbit_1 and wgate_1, with their
+setup, hold and pulse-width bisections. In the two-core run at 2d28d3c the
+characteriser made 11,467 ngspice runs in 827 s, the block took 17 s, the test stage
+ran 305 pytest cases in 75 s, and the whole run took 17 min 26 s of the 60 minutes
+that CI allows. ``taskset -c 0,1 make lib`` alone took 956 s in the characteriser's
+development run. Each cell and corner runs in one ngspice session, so on more cores
+the run ends on the longest of them.
