@@ -603,21 +603,21 @@ class Characteriser:
             return f"tran {self.fixed_step:.6g} {stimulus.stop:.6g} 0 {self.fixed_step:.6g}"
         return f"tran {stimulus.stop / self.steps_per_run:.6g} {stimulus.stop:.6g}"
 
-    def probes(self):
+    def recorded(self):
+        """The ngspice vector and its column name for each recorded waveform, in wrdata order."""
         cell = self.cell
-        probes = [f"v({node(output)})" for output in cell.outputs]
-        probes += [f"i(v{node(port)})" for port in self.session.supplies()]
-        probes += [f"i(v{node(pin)})" for pin in cell.inputs]
-        probes += [f"i(v{METER}{node(output)})" for output in cell.outputs if output in cell.three_state]
-        return probes
+        pairs = [(f"v({node(output)})", f"v:{output}") for output in cell.outputs]
+        pairs += [(f"i(v{node(port)})", f"i:{port}") for port in self.session.supplies()]
+        pairs += [(f"i(v{node(pin)})", f"i:{pin}") for pin in cell.inputs]
+        pairs += [(f"i(v{METER}{node(output)})", f"i:{METER}{output}")
+                  for output in cell.outputs if output in cell.three_state]
+        return pairs
+
+    def probes(self):
+        return [probe for probe, _ in self.recorded()]
 
     def columns(self):
-        cell = self.cell
-        names = [f"v:{output}" for output in cell.outputs]
-        names += [f"i:{port}" for port in self.session.supplies()]
-        names += [f"i:{pin}" for pin in cell.inputs]
-        names += [f"i:{METER}{output}" for output in cell.outputs if output in cell.three_state]
-        return names
+        return [name for _, name in self.recorded()]
 
     def transient(self, stimulus, what):
         for nudge in STOP_NUDGES:
