@@ -76,7 +76,7 @@ the met1 that wgate_1 and ebufn_2 hold inside the cell.
 | `views/` | the committed LEF and Liberty (`make views` rewrites them from a fresh build) |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `flow/block/` | the block netlist (generated) and its OpenROAD script |
-| `benches/` | ngspice decks and their runners: the design review benches and the pfet threshold study |
+| `benches/` | ngspice decks and their runners: the cell benches of sign-off, the design review benches and the pfet threshold study |
 | `tests/` | pytest suites, with inputs written here in `tests/cases/` and planted faults in `tests/faults/` |
 | `doc/` | the cell guide, the design review table and the reports |
 | `shared/` | the specification and the reference documents, copied unchanged |
@@ -165,6 +165,23 @@ KLayout deck and Magic) and LVS on the block. `tests/test_block.py` runs the net
 in Icarus with the cells' Verilog models against a behavioural register file on the
 vectors in `tests/cases/block/` (seed 4417), and checks that two planted wrong
 connections in `tests/faults/` make the comparison fail.
+
+## Cell benches
+
+Sign-off also runs the project's own benches on the extracted cells at every corner,
+as `[[spec]]` rows of `signoff/kuslice.toml`.
+
+| row | bench | must hold |
+|---|---|---|
+| wgate_1_clk_low_pulse | `benches/wgate_1_pulse/run.py` | GCLK falls at least 50% of the supply while CLK is low for the published width |
+
+`benches/wgate_1_pulse/run.py` reads the corner's Liberty from `views/`, holds GATE
+high through two CLK cycles and loads GCLK with the largest load of its delay
+table. For each CLK slew of the pulse-width table, CLK stays high for 10 ns, goes
+low for the published width between its 50% points and rises again. The bench fails
+when either cycle leaves GCLK more than 10% below the supply, and
+`tests/test_wgate_1_pulse.py` compares its lowest GCLK with the same cycles run
+through the characteriser.
 
 ## Planted faults
 
