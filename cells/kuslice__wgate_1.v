@@ -30,7 +30,7 @@ module kuslice__wgate_1 (
     // and each timing check the middle entry of its table (both slews 0.1225 ns), the larger of rise and fall
     specify
         (CLK => GCLK) = (0.162, 0.186);
-        $width(negedge CLK, 0.268);
+        $width(negedge CLK, 0.705);
         $setuphold(posedge CLK, GATE, 0.297, -0.071);
     endspecify
 

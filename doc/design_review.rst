@@ -24,7 +24,7 @@ word line of wgate_1 driving 8 latbit_1 GATE pins and 15 fF of met1. Its decks
 were run outside the project and are not kept here. A row whose part is not built
 yet says so, and its part is held open by the row of ``signoff/pending`` that is
 named. Rows 36 and 37 come with the sequential characterisation, from its own
-runs.
+runs, and row 38 from a fault of its published CLK-low width of wgate_1.
 
 .. list-table::
    :header-rows: 1
@@ -139,7 +139,7 @@ runs.
        GCLK in the macro's WE and WA setup and hold.
      - The characteriser's setup and hold search of wgate_1 applies the rule
        (``tests/test_sequential.py``: a runt of 0.181 V fails and one of 0.179 V
-       passes), and signoff's setup, hold and pulse items of wgate_1 pass at the
+       passes), and signoff's setup and hold items of wgate_1 pass at the
        three CI corners. The macro's unselected GCLK check is not covered yet
        (``rf16x8:*``). The schematic run of ``benches/review/wgate_1_runt.sp``
        (tt, 25 C, 5 fF on GCLK) found no window at 121.8 ps. On the extracted
@@ -465,6 +465,12 @@ runs.
      - The pulse width is bisected with the setup criterion: the right value
        and a delay within 10%, at both loads. The published widths are 187.8 ps
        at tt and 255.9 ps at ss_125C_1v80.
-     - Signoff's pulse items of latbit_1 and wgate_1 at every corner (the cell
-       works at the published width and is disturbed 30% short of it), and
-       ``tests/test_sequential.py``.
+     - Signoff's pulse items of latbit_1 at every corner (the cell works at the
+       published width and is disturbed 30% short of it), and
+       ``tests/test_sequential.py``. wgate_1's pulse items are pending (row 38).
+   * - 38
+     - Between two enabled cycles at the largest GCLK load, the published CLK-low
+       width left GCLK at 85% of the supply (tt, 258.8 ps).
+     - high
+     - The search adds two enabled cycles: 679.8 ps at tt.
+     - Spec row wgate_1_clk_low_pulse, and ``tests/test_sequential.py``.

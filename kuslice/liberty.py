@@ -285,8 +285,11 @@ def header_lines(table, sizes, results):
                 "/* Setup, hold and pulse width come from a bisection to 1 ps at the smallest and the largest load */",
                 "/* of the output's delay table, and the larger is given. The output must be right 5 ns after the */",
                 "/* closing edge, a new value with its delay grown by at most 10%, a kept value within 10% of the */",
-                "/* supply, and a disabled GCLK may rise by no more than 10% of the supply during CLK high. A latch's */",
-                "/* leakage with GATE low is taken with its inner node held at the stored level. */",
+                "/* supply, and a disabled GCLK may rise by no more than 10% of the supply during CLK high. A clock */",
+                "/* gate's CLK-low pulse is searched between a disabled and an enabled cycle in both orders and */",
+                "/* between two enabled cycles, where GCLK must fall through half the supply and rise again, each */",
+                "/* edge a new value. A latch's leakage with GATE low is taken with its inner node held at the */",
+                "/* stored level. */",
             ]
         others = [cell for cell in table if cell not in results]
         lines.append(f"/* Interface entries only (pins, functions, clock gating, areas): {', '.join(others)}. */")

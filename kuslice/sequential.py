@@ -21,6 +21,9 @@ QUICK_SLEW = SLEWS[2]
 GAP = 0.5e-9
 MAX_STEP = 10e-12
 
+# Clock-gate cycles around a CLK-low pulse: (enabled before, enabled after)
+GATE_CYCLES = ((False, True), (True, False), (True, True))
+
 # Bisection
 RESOLUTION = 1e-12
 BISECTION_STEPS = 14
@@ -82,6 +85,19 @@ def runt_free(volts, vdd, share=RUNT_SHARE):
         lowest = min(lowest, value)
         rise = max(rise, value - lowest)
     return rise < share * vdd and volts[-1] < share * vdd
+
+
+def gclk_pulse_edges(times, volts, vdd, start, fall, rise):
+    """(ends high, (fall delay, rise delay)) of a clock pulse low between two enabled cycles.
+
+    The fall is the first crossing of half the supply after start, and the rise the last one after that fall;
+    a missing edge has an infinite delay."""
+    right = abs(volts[-1] - vdd) < RIGHT_SHARE * vdd
+    falls = [time for time in crossings(times, volts, vdd / 2, False) if time >= start]
+    if not falls:
+        return right, (math.inf, math.inf)
+    rises = [time for time in crossings(times, volts, vdd / 2, True) if time > falls[0]]
+    return right, (falls[0] - fall, rises[-1] - rise if rises else math.inf)
 
 
 @dataclass(frozen=True)
@@ -406,8 +422,11 @@ class SequentialCharacteriser(Characteriser):
         reference = run(None)[1]
         return bisect(lambda offset: _passes(run(offset), reference), -OFFSET_RANGE[1], -OFFSET_RANGE[0])
 
-    def gate_pulse(self, enabled, clock_slew, load):
-        """Width of CLK low between 50% points after which the next high phase is right."""
+    def gate_pulse(self, cycles, clock_slew, load):
+        """Width of CLK low between 50% points after which the next high phase is right.
+
+        cycles says whether the high phases before and after the pulse are enabled."""
+        before, enabled = cycles
         ramp, quick, gap = ramp_time(clock_slew), ramp_time(QUICK_SLEW), self.gap(load)
 
         def run(width):
@@ -415,14 +434,29 @@ class SequentialCharacteriser(Characteriser):
             first = LEAD + ramp / 2
             fall = first + ramp + gap
             rise = fall + width
-            events = [(self.clock, first, True, clock_slew), (self.data, first + ramp / 2 + quick + gap / 2,
-                                                              bool(enabled), QUICK_SLEW),
-                      (self.clock, fall, False, clock_slew), (self.clock, rise, True, clock_slew)]
-            return self.gate_cycle(enabled, int(not enabled), events, load, clock_slew, rise,
-                                   f"pulse of {self.clock} low for {width * 1e12:.4g} ps, GATE={int(enabled)}")
+            events = [(self.clock, first, True, clock_slew), (self.clock, fall, False, clock_slew),
+                      (self.clock, rise, True, clock_slew)]
+            if before != enabled:
+                events.append((self.data, first + ramp / 2 + quick + gap / 2, bool(enabled), QUICK_SLEW))
+            what = f"pulse of {self.clock} low for {width * 1e12:.4g} ps, GATE={int(before)} then {int(enabled)}"
+            if before and enabled:
+                return self.gclk_low_pulse(events, load, clock_slew, fall, rise, what)
+            return self.gate_cycle(enabled, int(before), events, load, clock_slew, rise, what)
 
         reference = run(None)[1]
+        if reference is not None and not all(math.isfinite(delay) for delay in _delays(reference)):
+            raise CharacteriseError(f"{self.what}: no GCLK edge after a CLK low pulse of"
+                                    f" {(PULSE_TOP + 2 * ramp) * 1e12:.4g} ps, GATE={int(before)} then {int(enabled)}")
         return bisect(lambda width: _passes(run(width), reference), ramp + RESOLUTION, PULSE_TOP, floor=True)
+
+    def gclk_low_pulse(self, events, load, clock_slew, fall, rise, what):
+        """(right at the end, (GCLK's fall delay after CLK falls, its rise delay after CLK rises again)).
+
+        A missing edge has an infinite delay, so GCLK must fall through half the supply inside the pulse."""
+        stop = whole_picoseconds(rise + ramp_time(clock_slew) / 2 + CHECK_AFTER)
+        wave = self.transient(Sequence(((self.clock, 0), (self.data, 1)), tuple(events), load, stop), what)
+        return gclk_pulse_edges(wave.times, wave[f"v:{self.out}"], self.vdd, fall - ramp_time(clock_slew) / 2,
+                                fall, rise)
 
     def constraints(self, result, report):
         loads = result["outputs"][self.out]["loads"]
@@ -448,9 +482,10 @@ class SequentialCharacteriser(Characteriser):
                        + ", ".join(f"{value * 1e12:.1f}" for row in table for value in row) + " ps")
         pulses, at_ends = [], []
         for clock_slew in CONSTRAINT_SLEWS:
-            values = [self.latch_pulse(rising, clock_slew, load) if self.latch else self.gate_pulse(rising, clock_slew,
-                                                                                                     load)
-                      for rising in (True, False) for load in ends]
+            if self.latch:
+                values = [self.latch_pulse(rising, clock_slew, load) for rising in (True, False) for load in ends]
+            else:
+                values = [self.gate_pulse(cycles, clock_slew, load) for cycles in GATE_CYCLES for load in ends]
             at_ends.append(values)
             pulses.append(worst(values))
         found.append({"pin": self.clock, "related": self.clock, "type": "min_pulse_width",
@@ -542,11 +577,19 @@ class HoldingSession(Session):
         return "\n".join(lines) + "\n"
 
 
+def _delays(delay):
+    return delay if isinstance(delay, tuple) else (delay,)
+
+
 def _passes(outcome, reference):
+    """Right at the end, and each delay grown by at most PUSH_OUT over its reference."""
     right, delay = outcome
     if not right:
         return False
-    return delay is None or delay <= (1 + PUSH_OUT) * reference
+    if delay is None:
+        return True
+    return all(ours <= (1 + PUSH_OUT) * theirs for ours, theirs in zip(_delays(delay), _delays(reference),
+                                                                        strict=True))
 
 
 @dataclass(frozen=True)

@@ -1,5 +1,6 @@
 # Setup, hold and pulse width of latbit_1 and wgate_1
 
+import math
 import shutil
 from pathlib import Path
 
@@ -93,6 +94,111 @@ def test_tail_of_the_cycle_before_is_no_runt_but_a_rise_from_it_is():
     assert sequential.runt_free(falling, 1.8)
     assert not sequential.runt_free(falling[:4] + [0.4, 0.1, 0.0], 1.8)
     assert not sequential.runt_free([1.8, 1.0, 0.5], 1.8)
+
+
+# A CLK-low pulse between two enabled cycles
+
+
+def pulse_wave(lowest, recovers=True):
+    """GCLK at 1.8 V, falling from 1 ns to lowest at 2 ns, and back to 1.8 V at 3 ns if it recovers."""
+    times = [0.0, 1e-9, 2e-9, 3e-9, 4e-9]
+    volts = [1.8, 1.8, lowest, 1.8 if recovers else lowest, 1.8 if recovers else lowest]
+    return times, volts
+
+
+def test_gclk_edges_of_a_full_low_pulse():
+    times, volts = pulse_wave(0.0)
+    right, (fall, rise) = sequential.gclk_pulse_edges(times, volts, 1.8, 0.9e-9, 1.0e-9, 2.2e-9)
+    assert right
+    assert fall == pytest.approx(0.5e-9)
+    assert rise == pytest.approx(2.5e-9 - 2.2e-9)
+
+
+def test_gclk_dip_just_above_half_the_supply_has_no_edges():
+    times, volts = pulse_wave(0.901)
+    assert sequential.gclk_pulse_edges(times, volts, 1.8, 0.9e-9, 1e-9, 2.2e-9) == (True, (math.inf, math.inf))
+    times, volts = pulse_wave(0.899)
+    right, delays = sequential.gclk_pulse_edges(times, volts, 1.8, 0.9e-9, 1e-9, 2.2e-9)
+    assert right and all(math.isfinite(delay) for delay in delays)
+
+
+def test_gclk_that_stays_low_has_no_rise_and_is_wrong():
+    times, volts = pulse_wave(0.0, recovers=False)
+    right, (fall, rise) = sequential.gclk_pulse_edges(times, volts, 1.8, 0.9e-9, 1e-9, 2.2e-9)
+    assert not right and math.isfinite(fall) and rise == math.inf
+
+
+def test_gclk_fall_before_the_clock_edge_is_not_taken():
+    times, volts = pulse_wave(0.0)
+    assert sequential.gclk_pulse_edges(times, volts, 1.8, 1.6e-9, 1.7e-9, 2.2e-9)[1] == (math.inf, math.inf)
+
+
+def test_both_edges_are_held_to_the_push_out_limit():
+    reference = (100e-12, 200e-12)
+    assert sequential._passes((True, (110e-12, 220e-12)), reference)
+    assert not sequential._passes((True, (110.1e-12, 220e-12)), reference)
+    assert not sequential._passes((True, (110e-12, 220.1e-12)), reference)
+    assert not sequential._passes((False, (100e-12, 200e-12)), reference)
+    assert not sequential._passes((True, (math.inf, math.inf)), reference)
+    with pytest.raises(ValueError):
+        sequential._passes((True, (100e-12,)), reference)
+
+
+def stand_in_pulse(threshold, calls):
+    """A GCLK that falls through half the supply from threshold of CLK low on, with fixed delays."""
+
+    def gclk_low_pulse(events, load, clock_slew, fall, rise, what):
+        assert all(pin == "CLK" for pin, *_ in events), events
+        calls.append(rise - fall)
+        if rise - fall >= threshold:
+            return True, (0.712e-9, 1.12e-9)
+        return True, (math.inf, math.inf)
+
+    return gclk_low_pulse
+
+
+def test_two_enabled_cycles_bisect_to_the_least_width(tmp_path):
+    found = characteriser(tmp_path, "kuslice__wgate_1")
+    calls = []
+    found.gclk_low_pulse = stand_in_pulse(679.8e-12, calls)
+    width = found.gate_pulse((True, True), 0.01e-9, 112.2e-15)
+    print(f"least CLK low {width * 1e12:.2f} ps in {len(calls)} runs")
+    assert 679.8e-12 <= width <= 679.8e-12 + sequential.RESOLUTION
+    assert calls[0] > sequential.PULSE_TOP
+
+
+def test_two_enabled_cycles_without_a_gclk_edge_fail(tmp_path):
+    found = characteriser(tmp_path, "kuslice__wgate_1")
+    found.gclk_low_pulse = stand_in_pulse(math.inf, [])
+    with pytest.raises(CharacteriseError, match="no GCLK edge after a CLK low pulse"):
+        found.gate_pulse((True, True), 0.01e-9, 112.2e-15)
+
+
+@pytest.mark.parametrize("order", ["two enabled worse", "enabling worse"])
+def test_gate_pulse_publishes_the_largest_of_three_cycle_pairs_and_two_loads(tmp_path, order):
+    found = characteriser(tmp_path, "kuslice__wgate_1")
+    loads = [0.4596e-15, 1.149e-15, 2.872e-15, 7.181e-15, 17.95e-15, 44.88e-15, 112.2e-15]
+    large, small = (679.8e-12, 258.8e-12) if order == "two enabled worse" else (258.8e-12, 679.8e-12)
+    seen = []
+
+    def pulse(cycles, clock_slew, load):
+        seen.append((cycles, load))
+        if cycles == (True, True):
+            return large if load == loads[-1] else 102.3e-12
+        if cycles == (False, True):
+            return small if load == loads[0] else 150e-12
+        return 120e-12
+
+    found.gate_setup = lambda rising, clock_slew, data_slew, load: 200e-12
+    found.gate_hold = lambda rising, clock_slew, data_slew, load: -50e-12
+    found.gate_pulse = pulse
+    result = {"outputs": {"GCLK": {"loads": loads}}}
+    found.constraints(result, print)
+    entry = next(entry for entry in result["constraints"] if entry["type"] == "min_pulse_width")
+    assert entry["values"] == [679.8e-12] * 3 and entry["edge"] == "fall" and entry["related_output"] == "GCLK"
+    assert sorted(set(seen)) == sorted((cycles, load) for cycles in sequential.GATE_CYCLES
+                                       for load in (loads[0], loads[-1]))
+    assert all(len(values) == 6 for values in entry["at_loads"])
 
 
 # Publishing the worst of the two loads

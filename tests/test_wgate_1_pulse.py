@@ -169,3 +169,31 @@ def test_lowest_gclk_agrees_with_the_characteriser(tmp_path):
     second = min(volts for time, volts in zip(wave.times, wave["v:GCLK"]) if time >= fall)
     print(f"lowest GCLK: bench {bench:.4f} V, characteriser's session {second:.4f} V")
     assert bench == pytest.approx(second, abs=0.01)
+
+
+# A whole run with a stand-in for ngspice
+
+
+def test_run_adds_the_tolerance_and_reports_each_slew(tmp_path, monkeypatch):
+    decks = []
+
+    def ngspice(command, cwd, **options):
+        decks.append((Path(cwd) / command[-1]).read_text())
+        return subprocess.CompletedProcess(command, 0, (CASES / "tt_slew_0.01.txt").read_text(), "")
+
+    monkeypatch.setattr(run.subprocess, "run", ngspice)
+    figures = run.run("tt_025C_1v80", 1.8, "header.spice", "cells.spice", tmp_path, TT_LIBERTY)
+    widths, load = run.published(TT_LIBERTY)
+    assert len(decks) == len(widths) == len(figures) == 3
+    assert figures == [pytest.approx(100 * (1.8 - 1.537544) / 1.8)] * 3
+    for deck, (slew, width) in zip(decks, widths):
+        assert f"width={width + run.TOLERANCE:.6g}" in deck
+        assert f"ramp={characterise.ramp_time(slew):.6g}" in deck
+        assert f"cload gclk 0 {load:.6g}" in deck
+
+
+def test_run_fails_when_ngspice_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(run.subprocess, "run", lambda command, cwd, **options: subprocess.CompletedProcess(
+        command, 1, "", "ngspice: cannot open"))
+    with pytest.raises(run.BenchError, match="exited with 1"):
+        run.run("tt_025C_1v80", 1.8, "header.spice", "cells.spice", tmp_path, TT_LIBERTY)
