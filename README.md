@@ -85,10 +85,12 @@ the met1 that wgate_1 and ebufn_2 hold inside the cell.
 
 `make` writes the GDS and `.mag` of every drawn cell and the library LEF into
 `build/`. `make lib` extracts the five central cells with `signoff extract`,
-characterises them with ngspice at the three corners of the limits file
-(`python3 -m kuslice.characterise`) and writes one Liberty file for each corner into
-`build/lib/`. `make views` copies the LEF and Liberty over the committed ones in
-`views/` and writes the `specify` delays of the Verilog models from the tt Liberty.
+characterises them with ngspice at the three corners of the limits file,
+tt_025C_1v80, ss_125C_1v80 and ss_n40C_1v80 (`python3 -m kuslice.characterise`),
+and writes one Liberty file for each corner into `build/lib/`. None of the three
+corners is fast, so these files bound neither hold nor leakage at the fast corner.
+`make views` copies the LEF and Liberty over the committed ones in `views/` and
+writes the `specify` delays of the Verilog models from the tt Liberty.
 Sign-off fails when the committed and the rebuilt views differ.
 
 The characteriser runs one ngspice process for each cell and corner, with the kit's
