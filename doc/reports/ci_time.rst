@@ -21,6 +21,7 @@ on.
      - 2 cores, 35d5dc2 (s)
      - 2 cores, edda1ea (s)
      - 2 cores, 2d28d3c (s)
+     - 2 cores, 6b8ea84 (s)
    * - install-debian
      - 13
      - 5
@@ -33,7 +34,9 @@ on.
      - 4
      - 5
      - 4
+     - 10
    * - check-tools
+     - 0
      - 0
      - 0
      - 0
@@ -57,6 +60,7 @@ on.
      - 11
      - 8
      - 9
+     - 8
    * - test (draw, pytest, block, characterise, signoff run)
      - 28
      - 33
@@ -69,6 +73,7 @@ on.
      - 293
      - 280
      - 1033
+     - 870
    * - total
      - 50
      - 49
@@ -79,6 +84,9 @@ on.
      - 100
      - 163
      - 308
+     - 293
+     - 1046
+     - 888
 
 At a638082 the test stage draws the five drawn cells, runs 90 pytest cases (14 s,
 most of it the Magic round trip) and runs ``signoff run signoff/kuslice.toml``
@@ -108,8 +116,6 @@ points.
 .. list-table::
    :header-rows: 1
 
-     - 293
-     - 1046
    * - run
      - wall time
      - of it characterising
@@ -144,3 +150,10 @@ ran 305 pytest cases in 75 s, and the whole run took 17 min 26 s of the 60 minut
 that CI allows. ``taskset -c 0,1 make lib`` alone took 956 s in the characteriser's
 development run. Each cell and corner runs in one ngspice session, so on more cores
 the run ends on the longest of them.
+
+From 6b8ea84 on, wgate_1's least CLK-low pulse is also searched between two enabled
+cycles, 198 ngspice runs more. In the two-core run at 6b8ea84 the characteriser
+made 11,665 ngspice runs in 676 s, the block took 15 s, the test stage ran 333
+pytest cases in 87 s, and the whole run took 14 min 48 s. That run shared the
+machine with a design-review job that ran up to three ngspice processes on any
+core, so its figures may be slow.
