@@ -24,7 +24,11 @@ word line of wgate_1 driving 8 latbit_1 GATE pins and 15 fF of met1. Its decks
 were run outside the project and are not kept here. A row whose part is not built
 yet says so, and its part is held open by the row of ``signoff/pending`` that is
 named. Rows 36 and 37 come with the sequential characterisation, from its own
-runs, and row 38 from a fault of its published CLK-low width of wgate_1.
+runs, and row 38 from a fault of its published CLK-low width of wgate_1. Rows 39
+and 40 come from a review of that row's fix by a reviewer who had no part in it. It
+drove the extracted wgate_1 and latbit_1 with the characteriser's own sequences and
+pass rules, which reproduced the published widths to 0.1 ps, and its decks were run
+outside the project and are not kept here.
 
 .. list-table::
    :header-rows: 1
@@ -474,3 +478,36 @@ runs, and row 38 from a fault of its published CLK-low width of wgate_1.
      - high
      - The search adds two enabled cycles: 679.8 ps at tt.
      - Spec row wgate_1_clk_low_pulse, and ``tests/test_sequential.py``.
+   * - 39
+     - At the published CLK-low width plus 2 ps and the largest GCLK load, GCLK
+       dips only to 0.897 V (681.8 ps at 112.2 fF, tt) and crosses half the
+       supply about 30 ps after CLK has risen. Its next rise comes 60.9 ps after
+       CLK, where the table gives 1121.5 ps. A latbit_1 on that GCLK never
+       closes: at tt a D edge 800 ps after CLK falls reaches Q at 1064 ps, while
+       STA holds the latch closed until 1804 ps, so a hold check downstream is
+       about 1 ns optimistic. At 44.9 fF the same width pulls GCLK to 0.07 V, so
+       the macro's word line (about 39 fF) is not affected.
+     - medium
+     - None yet. The rule of the Liberty header is kept. GCLK held below 10% of
+       the supply would need 1304.9 ps at tt, 1762.9 ps at ss_125C_1v80 and
+       1146.4 ps at ss_n40C_1v80 (0.01 ns CLK slew), which a table without a
+       load index would also impose on light loads. A width table by GCLK load
+       would serve both.
+     - Stretch row wgate_1_clk_low_pulse_full of ``signoff/kuslice.toml``,
+       GCLK within 10% of ground at the same pulses, prints the miss at every
+       run (50.12% of the supply at its worst).
+   * - 40
+     - wgate_1's setup for a falling GATE is characterised at GATE slews of
+       0.01, 0.1225 and 1.5 ns only, and the need bows above the straight line
+       between them. With CLK at 0.01 ns, a GATE fall at the interpolated setup
+       plus 2 ps leaves the cycle enabled and GCLK pulses to 1.80 V. At tt the
+       table gives 427.0 ps at a 0.6507 ns GATE slew where 454.1 ps is needed
+       (6.4% short), and 316.5 ps at 0.2823 ns where 328.1 ps is needed. At
+       ss_125C_1v80 it gives 496.3 ps at 0.6507 ns against 522.5 ps.
+     - high
+     - None yet. Characterise setup and hold on the seven slews of the delay
+       tables, or hold the table to no less than a fresh search at slews between
+       its points. The GATE-rise setup and latbit_1's tables were not run off
+       their points.
+     - Not covered yet. Signoff's setup items simulate grid points, where the
+       table is exact.

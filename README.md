@@ -179,6 +179,7 @@ as `[[spec]]` rows of `signoff/kuslice.toml`.
 | row | bench | must hold |
 |---|---|---|
 | wgate_1_clk_low_pulse | `benches/wgate_1_pulse/run.py` | GCLK falls at least 50% of the supply while CLK is low for the published width plus 2 ps |
+| wgate_1_clk_low_pulse_full (stretch, gates nothing) | `benches/wgate_1_pulse/run.py` | GCLK falls at least 90% of the supply in the same pulses, which the published width does not meet (design review row 39) |
 
 `benches/wgate_1_pulse/run.py` reads the corner's Liberty from `views/`, holds GATE
 high through two CLK cycles and loads GCLK with the largest load of its delay
