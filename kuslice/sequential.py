@@ -343,7 +343,7 @@ class SequentialCharacteriser(Characteriser):
                                            f" at {offset * 1e12:.4g} ps", new, data_at)
             return right, delay
 
-        _, reference = run(None)
+        reference = _reference(run(None), f"{self.what}: setup of {self.data} {'rise' if data_rising else 'fall'}")
         return bisect(lambda offset: _passes(run(offset), reference), *OFFSET_RANGE)
 
     def latch_hold(self, data_rising, clock_slew, data_slew, load):
@@ -378,7 +378,8 @@ class SequentialCharacteriser(Characteriser):
                                                       (self.clock, rise + width, False, clock_slew)]), load, stop)
             return self.outcome(sequence, f"{self.clock} high for {width * 1e12:.4g} ps", new, rise)[:2]
 
-        _, reference = run(None)
+        edge = "rise" if output_rising else "fall"
+        reference = _reference(run(None), f"{self.what}: {self.clock} high pulse, {self.out} {edge}")
         return bisect(lambda width: _passes(run(width), reference), ramp + RESOLUTION, PULSE_TOP, floor=True)
 
     def gate_cycle(self, enabled, start_data, events, load, clock_slew, clock_at, what):
@@ -403,7 +404,7 @@ class SequentialCharacteriser(Characteriser):
             return self.gate_cycle(data_rising, int(not data_rising), events, load, clock_slew, clock_at,
                                    f"setup of {self.data} {'rise' if data_rising else 'fall'} at {offset * 1e12:.4g} ps")
 
-        reference = run(None)[1]
+        reference = _reference(run(None), f"{self.what}: setup of {self.data} {'rise' if data_rising else 'fall'}")
         return bisect(lambda offset: _passes(run(offset), reference), *OFFSET_RANGE)
 
     def gate_hold(self, data_rising, clock_slew, data_slew, load):
@@ -419,7 +420,7 @@ class SequentialCharacteriser(Characteriser):
             return self.gate_cycle(enabled, int(enabled), events, load, clock_slew, clock_at,
                                    f"hold of {self.data} {'rise' if data_rising else 'fall'} at {offset * 1e12:.4g} ps")
 
-        reference = run(None)[1]
+        reference = _reference(run(None), f"{self.what}: hold of {self.data} {'rise' if data_rising else 'fall'}")
         return bisect(lambda offset: _passes(run(offset), reference), -OFFSET_RANGE[1], -OFFSET_RANGE[0])
 
     def gate_pulse(self, cycles, clock_slew, load):
@@ -443,10 +444,8 @@ class SequentialCharacteriser(Characteriser):
                 return self.gclk_low_pulse(events, load, clock_slew, fall, rise, what)
             return self.gate_cycle(enabled, int(before), events, load, clock_slew, rise, what)
 
-        reference = run(None)[1]
-        if reference is not None and not all(math.isfinite(delay) for delay in _delays(reference)):
-            raise CharacteriseError(f"{self.what}: no GCLK edge after a CLK low pulse of"
-                                    f" {(PULSE_TOP + 2 * ramp) * 1e12:.4g} ps, GATE={int(before)} then {int(enabled)}")
+        reference = _reference(run(None), f"{self.what}: {self.clock} low pulse, GATE={int(before)} then"
+                                          f" {int(enabled)}")
         return bisect(lambda width: _passes(run(width), reference), ramp + RESOLUTION, PULSE_TOP, floor=True)
 
     def gclk_low_pulse(self, events, load, clock_slew, fall, rise, what):
@@ -579,6 +578,14 @@ class HoldingSession(Session):
 
 def _delays(delay):
     return delay if isinstance(delay, tuple) else (delay,)
+
+
+def _reference(outcome, what):
+    """The delays of a settled run, against which the bisection measures push-out; each must exist."""
+    right, delay = outcome
+    if not right or (delay is not None and not all(math.isfinite(value) for value in _delays(delay))):
+        raise CharacteriseError(f"{what}: the settled reference run gives no right output edge")
+    return delay
 
 
 def _passes(outcome, reference):

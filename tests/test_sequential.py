@@ -144,6 +144,15 @@ def test_both_edges_are_held_to_the_push_out_limit():
         sequential._passes((True, (100e-12,)), reference)
 
 
+def test_settled_reference_must_be_right_with_every_edge():
+    assert sequential._reference((True, 100e-12), "case") == 100e-12
+    assert sequential._reference((True, (100e-12, 200e-12)), "case") == (100e-12, 200e-12)
+    assert sequential._reference((True, None), "case") is None
+    for outcome in [(False, 100e-12), (True, math.inf), (True, (100e-12, math.inf)), (True, (math.inf, 200e-12))]:
+        with pytest.raises(CharacteriseError, match="case: the settled reference run gives no right output edge"):
+            sequential._reference(outcome, "case")
+
+
 def stand_in_pulse(threshold, calls):
     """A GCLK that falls through half the supply from threshold of CLK low on, with fixed delays."""
 
@@ -170,7 +179,7 @@ def test_two_enabled_cycles_bisect_to_the_least_width(tmp_path):
 def test_two_enabled_cycles_without_a_gclk_edge_fail(tmp_path):
     found = characteriser(tmp_path, "kuslice__wgate_1")
     found.gclk_low_pulse = stand_in_pulse(math.inf, [])
-    with pytest.raises(CharacteriseError, match="no GCLK edge after a CLK low pulse"):
+    with pytest.raises(CharacteriseError, match="CLK low pulse, GATE=1 then 1: the settled reference run gives no"):
         found.gate_pulse((True, True), 0.01e-9, 112.2e-15)
 
 
