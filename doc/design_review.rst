@@ -473,10 +473,10 @@ outside the project and are not kept here.
        published width and is disturbed 30% short of it), and
        ``tests/test_sequential.py``. wgate_1's pulse items are pending (row 38).
    * - 38
-     - Between two enabled cycles at the largest GCLK load, the published CLK-low
-       width left GCLK at 85% of the supply (tt, 258.8 ps).
+     - At the largest GCLK load, two enabled cycles around the published CLK-low
+       width (tt, 258.8 ps) left GCLK at 85% of the supply.
      - high
-     - The search adds two enabled cycles: 679.8 ps at tt.
+     - Two enabled cycles are searched too: 679.8 ps (make lib at 7a12270).
      - Spec row wgate_1_clk_low_pulse, and ``tests/test_sequential.py``.
    * - 39
      - At the published CLK-low width plus 2 ps and the largest GCLK load, GCLK
