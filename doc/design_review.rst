@@ -477,7 +477,7 @@ outside the project and are not kept here.
        width (tt, 258.8 ps) left GCLK at 85% of the supply.
      - high
      - Two enabled cycles are searched too: 679.8 ps (make lib at 7a12270).
-     - Spec row wgate_1_clk_low_pulse, and ``tests/test_sequential.py``.
+     - Spec row wgate_1_clk_low_pulse; ``tests/test_sequential.py``.
    * - 39
      - At the published CLK-low width plus 2 ps and the largest GCLK load, GCLK
        dips only to 0.897 V (681.8 ps at 112.2 fF, tt) and crosses half the
